@@ -1,0 +1,183 @@
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from croleap_meas.errors import MeasurementError  # noqa: E402
+from croleap_meas.spice import figures  # noqa: E402
+
+# cells above the leaf blocks that signoff supplies, lowest first
+UPPER_LEVELS = ["gm_cell", "gm_cell_x2", "replica", "croleap_core", "trim_logic", "croleap"]
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)|could not find|no such file|doAnalyses: |simulation\(s\) aborted|timestep too small", re.I)
+
+CLOCK_PERIOD = 500e-9
+TRIM_BITS = 5
+
+
+class Run:
+    """The corner, sample and folder that signoff hands to a command bench."""
+
+    def __init__(self):
+        try:
+            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            raise SystemExit(f"not started by signoff: {missing} is not set")
+        self.corner = os.environ.get("SIGNOFF_CORNER", "?")
+        self.seed = os.environ.get("SIGNOFF_SEED", "")
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+
+    def includes(self, logic=True):
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        for cell in UPPER_LEVELS:
+            if cell == "trim_logic" and not logic:
+                continue
+            lines.append(f".include {ROOT / 'cells' / (cell + '.spice')}")
+        if logic:
+            lines.insert(0, f'.param trim_logic_library="{ROOT / "build" / "croleap_trim_cosim.so"}"')
+        return "\n".join(lines)
+
+    def simulate(self, name, deck, minutes=20):
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        log_path = self.folder / f"{name}.log"
+        try:
+            result = subprocess.run(
+                ["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True, timeout=60 * minutes
+            )
+        except subprocess.TimeoutExpired:
+            raise SystemExit(f"{name}: ngspice ran past {minutes} minutes")
+        log = result.stdout + result.stderr
+        log_path.write_text(log)
+        bad = [line for line in log.splitlines() if ERROR_LINE.search(line)]
+        if result.returncode != 0 or bad:
+            print("\n".join(bad[:20]), file=sys.stderr)
+            raise SystemExit(f"{name}: ngspice failed (exit {result.returncode}); see {log_path}")
+        return figures(log)
+
+
+def held_logic(code):
+    """A stand-in for trim_logic that holds one code, as the logic does after a search.
+
+    It has no devices, so the analog netlist and its mismatch draw equal those of the run with the logic.
+    """
+    if not 0 <= code < 2 ** TRIM_BITS:
+        raise MeasurementError(f"code {code} is out of range")
+    lines = [".subckt trim_logic clk cal cmp_out trim0 trim1 trim2 trim3 trim4 pre intg chop cmp_clk vdd vss"]
+    levels = {f"trim{bit}": (code >> bit) & 1 for bit in range(TRIM_BITS)}
+    levels.update(pre=1, intg=0, chop=0, cmp_clk=0)
+    for net, level in levels.items():
+        lines.append(f"a{net} {net}_digital {'held_high' if level else 'held_low'}")
+        lines.append(f"a{net}_bridge [{net}_digital] [%vd({net} vss)] held_bridge")
+    lines += [
+        ".model held_high d_pullup",
+        ".model held_low d_pulldown",
+        ".model held_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p",
+        ".ends trim_logic",
+    ]
+    return "\n".join(lines)
+
+
+def stimulus(vdd, cal_release=3e-6, range_high=False, duty=0.5, input_cm_mv=0.0, drive=(), ramp=None):
+    """Bench around one croleap instance: references, clock, CAL, RANGE, the mixer model and the output load.
+
+    ramp: None for steady supplies, or (start, rise) in seconds for supply and references rising together.
+    """
+    high = 0.0 if not range_high else vdd
+    if cal_release is None:
+        cal = "vcal cal_source 0 0"
+    else:
+        cal = f"vcal cal_source 0 pwl(0 {vdd} {cal_release:.6g} {vdd} {cal_release + 1e-9:.6g} 0)"
+    mixer = []
+    for side, sign in (("p", 0), ("n", 1)):
+        node = "mixer_cm"
+        parts = list(drive) or [("", "")]
+        for index, pair in enumerate(parts):
+            out = f"in{side}_source" if index == len(parts) - 1 else f"in{side}_tone{index}"
+            offset = f"dc {input_cm_mv / 1000:.6g} " if index == 0 else "dc 0 "
+            mixer.append(f"vin{side}{index} {out} {node} {offset}{pair[sign]}")
+            node = out
+    mixer = "\n".join(mixer)
+    width = duty * CLOCK_PERIOD - 1e-9
+    if ramp is None:
+        supply = f"vsupply vdd 0 {vdd}"
+        reference = "vref_source vref_source 0 0.9"
+        current = "iref vdd iref 10u"
+    else:
+        start, rise = ramp
+        supply = f"vsupply vdd 0 pwl(0 0 {start} 0 {start + rise} {vdd})"
+        reference = f"vref_source vref_source 0 pwl(0 0 {start} 0 {start + rise} 0.9)"
+        current = f"iref vdd iref pwl(0 0 {start} 0 {start + rise} 10u)"
+    return f"""
+* SUPPLY AND REFERENCES
+{supply}
+{reference}
+rref vref_source vref 1k
+cref vref 0 1n
+{current}
+
+* CLOCK, CAL AND RANGE
+vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {width:.4g} {CLOCK_PERIOD:.4g})
+rclock clock_source clk 50
+{cal}
+rcal cal_source cal 50
+vrange range_source 0 {high}
+rrange range_source range 50
+
+* MIXER MODEL
+* common mode taken from the VREF pin, 1 kOhm a side
+ecm mixer_cm 0 vref 0 1
+{mixer}
+rinp inp_source inp 1k
+rinn inn_source inn 1k
+
+* DUT
+xdut inp inn outp outn vref iref clk cal range trim0 trim1 trim2 trim3 trim4 vdd 0 croleap
+
+* LOADS
+coutp outp 0 0.5p
+coutn outn 0 0.5p
+ctrim0 trim0 0 1p
+ctrim1 trim1 0 1p
+ctrim2 trim2 0 1p
+ctrim3 trim3 0 1p
+ctrim4 trim4 0 1p
+"""
+
+
+def ac_drive():
+    """1 V differential AC, half on each side in antiphase."""
+    return [("ac 0.5", "ac 0.5 180")]
+
+
+def tone_drive(tones, delay=0.0):
+    """Differential tones, each (peak differential amplitude, frequency), half on each side."""
+    return [
+        (f"sin(0 {amplitude / 2:.6g} {frequency:.6g} {delay:.6g})", f"sin(0 {-amplitude / 2:.6g} {frequency:.6g} {delay:.6g})")
+        for amplitude, frequency in tones
+    ]
+
+
+CODE_FROM_PINS = """let supply = v(vdd)[length(time) - 1]
+let code = 0
+let weight = 1
+foreach pin trim0 trim1 trim2 trim3 trim4
+  let code = code + weight * (v($pin)[length(time) - 1] gt supply / 2)
+  let weight = 2 * weight
+end
+echo "code = $&code"
+"""

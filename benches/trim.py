@@ -1,0 +1,120 @@
+#!/usr/bin/env python3
+import argparse
+
+import numpy as np
+
+from croleap_bench import CODE_FROM_PINS, CLOCK_PERIOD, ROOT, Run, ac_drive, held_logic, stimulus
+from croleap_meas.errors import MeasurementError
+from croleap_meas.response import attenuation, cutoff, magnitude_db, worst_from_zero
+from croleap_meas.spice import complex_column, figure, read_table
+
+CAL_RELEASE = 3e-6
+SEARCH_PERIODS = 27
+UNTRIMMED_CODE = 16
+
+
+def search(run, duty):
+    """Trim transient with the logic in the loop; returns the code and the held state at the end."""
+    stop = CAL_RELEASE + (SEARCH_PERIODS + 3) * CLOCK_PERIOD
+    window = f"{stop - 2 * CLOCK_PERIOD:.6g} {stop:.6g}"
+    deck = f"""Croleap trim search with the logic in the loop
+{run.includes(logic=True)}
+{stimulus(run.vdd, cal_release=CAL_RELEASE, duty=duty)}
+.control
+save vdd outp outn trim0 trim1 trim2 trim3 trim4 xdut.vtune xdut.pre
+tran 1n {stop:.6g} 0 5n
+{CODE_FROM_PINS}
+let differential = v(outp) - v(outn)
+meas tran offset_v avg differential from={window.split()[0]} to={window.split()[1]}
+meas tran vtune_v avg v(xdut.vtune) from={window.split()[0]} to={window.split()[1]}
+meas tran pre_max max v(xdut.pre)
+echo "offset_v = $&offset_v"
+echo "vtune_v = $&vtune_v"
+echo "pre_max = $&pre_max"
+.endc
+.end
+"""
+    found = run.simulate("search", deck)
+    if figure(found, "pre_max") < run.vdd / 2:
+        raise SystemExit("search: the logic never raised PRE; the co-simulation library did not load")
+    return int(round(figure(found, "code"))), figure(found, "offset_v"), figure(found, "vtune_v")
+
+
+def response(run, code, name):
+    """Operating point and AC response at a held code in both ranges."""
+    high = run.folder / f"{name}_high.txt"
+    low = run.folder / f"{name}_low.txt"
+    deck = f"""Croleap response at held code {code}
+{run.includes(logic=False)}
+{held_logic(code)}
+{stimulus(run.vdd, cal_release=None, drive=ac_drive())}
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let offset_v = v(outp) - v(outn)
+let vtune_v = v(xdut.vtune)
+echo "offset_v = $&offset_v"
+echo "vtune_v = $&vtune_v"
+ac dec 40 10k 10meg
+let out = v(outp) - v(outn)
+wrdata {high} out
+alter vrange dc = {run.vdd}
+ac dec 40 10k 10meg
+let out = v(outp) - v(outn)
+wrdata {low} out
+.endc
+.end
+"""
+    found = run.simulate(name, deck)
+    curves = {}
+    for label, path in (("high", high), ("low", low)):
+        data = read_table(path, ["frequency", "out", "out"])
+        curves[label] = (data[:, 0], magnitude_db(complex_column(data, 1)))
+    return curves, figure(found, "offset_v"), figure(found, "vtune_v")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--duty", type=float, default=0.5, help="CLK duty cycle")
+    arguments = parser.parse_args()
+    run = Run()
+
+    code, search_offset, search_vtune = search(run, arguments.duty)
+    curves, offset, vtune = response(run, code, "trimmed")
+
+    # same mismatch draw in both runs: offset and vtune at the same code must agree
+    offset_difference = abs(offset - search_offset)
+    vtune_difference = abs(vtune - search_vtune)
+    print(f"draw_offset_difference_mv = {offset_difference * 1e3:.4f}")
+    print(f"draw_vtune_difference_mv = {vtune_difference * 1e3:.4f}")
+    if offset_difference > 3e-4 + 0.03 * abs(offset) or vtune_difference > 1e-3:
+        raise SystemExit("the response run did not reproduce the search run's state; the mismatch draws differ")
+
+    frequency, level = curves["high"]
+    fc_high = cutoff(frequency, level)
+    atten = attenuation(frequency, level, 3)
+    gain_high = level[0]
+    frequency_low, level_low = curves["low"]
+    fc_low = cutoff(frequency_low, level_low)
+    gain_low = level_low[0]
+    dc_gain, _ = worst_from_zero([gain_high, gain_low])
+
+    untrimmed, _, _ = response(run, UNTRIMMED_CODE, "untrimmed")
+    fc_untrimmed = cutoff(*untrimmed["high"])
+
+    print(f"code = {code}")
+    print(f"code_at_rail = {int(code in (0, 31))}")
+    print(f"fc_high_khz = {fc_high / 1e3:.3f}")
+    print(f"fc_low_khz = {fc_low / 1e3:.3f}")
+    print(f"dc_gain_db = {dc_gain:.4f}")
+    print(f"atten_3fc_db = {atten:.3f}")
+    print(f"fc_untrimmed_khz = {fc_untrimmed / 1e3:.3f}")
+    print(f"offset_mv = {offset * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        raise SystemExit(f"trim: {error}")

@@ -1,0 +1,38 @@
+.subckt bias iref vref vbn vbp vs_rep vthp vinp vinn vthn vdd vss
+
+* REFERENCE INPUT
+* the pin diode is kept apart from vbn so that pin noise and kickback reach the cells through one mirror
+XMin iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* PMOS BIAS
+XMpsink vbp iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpdio vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* NMOS BIAS
+XMnsrc vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMndio vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* SOURCE-VOLTAGE REPLICA
+* one pair device, gate on VREF. The sink is 37.5 uA because the tuning diode returns
+* I_DAC (5 to 19 uA) into this node; the device keeps about the cells' 25 uA at mid code.
+XMrep vdd vref vs_rep vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMrepsink vs_rep vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+
+* REFERENCE STRING
+* 10 uA through eight 2.5 kOhm units puts the taps at +/-25 mV and +/-100 mV about VREF
+XMstrsrc vthp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XR1 vthp t1 vss sky130_fd_pr__res_high_po_2p85 l=20.7
+XR2 t1 t2 vss sky130_fd_pr__res_high_po_2p85 l=20.7
+XR3 t2 vinp vss sky130_fd_pr__res_high_po_2p85 l=20.7
+XR4 vinp vref vss sky130_fd_pr__res_high_po_2p85 l=20.7
+XR5 vref vinn vss sky130_fd_pr__res_high_po_2p85 l=20.7
+XR6 vinn t3 vss sky130_fd_pr__res_high_po_2p85 l=20.7
+XR7 t3 t4 vss sky130_fd_pr__res_high_po_2p85 l=20.7
+XR8 t4 vthn vss sky130_fd_pr__res_high_po_2p85 l=20.7
+XMstrsink vthn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* WIRE ESTIMATES
+cw_vbn vbn vss 20f
+cw_vbp vbp vss 20f
+cw_vs_rep vs_rep vss 10f
+.ends bias

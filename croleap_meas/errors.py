@@ -1,0 +1,2 @@
+class MeasurementError(ValueError):
+    """Raised when a record cannot give the figure asked for."""

@@ -1,0 +1,95 @@
+// Successive-approximation search of the Croleap trim code.
+module croleap_trim (
+  input  logic       clk,
+  input  logic       cal,
+  input  logic       cmp_out,
+  output logic [4:0] trim,
+  output logic       pre,
+  output logic       intg,
+  output logic       chop,
+  output logic       cmp_clk
+);
+
+  typedef enum logic [2:0] {
+    START,
+    PRECHARGE_FIRST,
+    PRECHARGE_SECOND,
+    INTEGRATE_FIRST,
+    INTEGRATE_SECOND,
+    DECIDE,
+    HOLD
+  } phase_t;
+
+  logic [1:0] synchroniser;
+  logic       reset;
+  phase_t     phase;
+  logic [2:0] trial_bit;
+
+  // CAL SYNCHRONISER
+  always_ff @(posedge clk or posedge cal)
+    if (cal)
+      synchroniser <= 2'b11;
+    else
+      synchroniser <= {synchroniser[0], 1'b0};
+
+  assign reset = synchroniser[1];
+
+  // SEARCH SEQUENCE
+  always_ff @(posedge clk or posedge reset)
+    if (reset) begin
+      phase     <= START;
+      trial_bit <= 3'd4;
+      trim      <= 5'b10000;
+      pre       <= 1'b1;
+      intg      <= 1'b0;
+      chop      <= 1'b0;
+      cmp_clk   <= 1'b0;
+    end else begin
+      case (phase)
+        START:
+          phase <= PRECHARGE_FIRST;
+
+        PRECHARGE_FIRST:
+          phase <= PRECHARGE_SECOND;
+
+        PRECHARGE_SECOND: begin
+          phase <= INTEGRATE_FIRST;
+          pre   <= 1'b0;
+          intg  <= 1'b1;
+        end
+
+        INTEGRATE_FIRST: begin
+          phase <= INTEGRATE_SECOND;
+          chop  <= 1'b1;
+        end
+
+        // Chop stays high through the decision and drops with the next
+        // precharge, so no switch on the replica capacitor moves while the
+        // comparator resolves.
+        INTEGRATE_SECOND: begin
+          phase   <= DECIDE;
+          intg    <= 1'b0;
+          cmp_clk <= 1'b1;
+        end
+
+        DECIDE: begin
+          pre     <= 1'b1;
+          chop    <= 1'b0;
+          cmp_clk <= 1'b0;
+          if (cmp_out)
+            trim[trial_bit] <= 1'b0;
+          if (trial_bit == 3'd0)
+            phase <= HOLD;
+          else begin
+            phase                  <= PRECHARGE_FIRST;
+            trial_bit              <= trial_bit - 3'd1;
+            trim[trial_bit - 3'd1] <= 1'b1;
+          end
+        end
+
+        default:
+          phase <= HOLD;
+      endcase
+    end
+
+endmodule
