@@ -1,6 +1,7 @@
 cmfb loop gain on filter node N1 with gin (two units), gt1 and gl1
 
 .param inom=10u
+.include $ROOT/cells/gm_cell.spice
 
 * BIAS AND REFERENCES
 vdd vdd 0 {vdd}
@@ -50,11 +51,10 @@ iinj4 0 x4 dc 0 ac 0
 xgl2 n1p n1n nl nl vtune vref vbn vbp vdd 0 gm_cell
 
 * NODE CAPACITANCE
-* floating part as two antiparallel halves of 3.2 pF, grounded part 0.5 pF a side
-xcf1 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xcf2 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xcgp n1p 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcgn n1n 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+* the core's N1 capacitor in the high range, where the common-mode load is least
+vlo lo 0 0
+vlob lob 0 {vdd}
+xc1 n1p n1n lo lob vref vdd 0 cap_bank main=32.5 cm=16 bank=38.0 bankcm=16
 
 .control
 * Middlebrook double injection, each injection applied to the four breaks at once. The four
@@ -78,27 +78,9 @@ ac dec 20 10 1g
 let iy = -(i(vinj1)+i(vinj2)+i(vinj3)+i(vinj4))
 let ti = (4-iy)/iy
 let t = (ac1.tv*ti-1)/(ac1.tv+ti+2)
-let tmag = mag(t)
-let tph = 180/pi*cph(t)
-let f = real(frequency)
 
-* UNITY-GAIN FREQUENCY AND PHASE MARGIN
-let n = length(tmag)
-let k = 1
-while k < n
-  if tmag[k] < 1
-    break
-  end
-  let k = k + 1
-end
-let a = (log10(tmag[k-1]))/(log10(tmag[k-1])-log10(tmag[k]))
-let ugf = 10^(log10(f[k-1]) + a*(log10(f[k])-log10(f[k-1])))
-let phu = tph[k-1] + a*(tph[k]-tph[k-1])
-* phase referred to the first point, where the loop gain is real and positive
-let ph0 = tph[0]
-let pm = 180 + phu - 360*floor((ph0+180)/360)
-let ugf_mhz = ugf/1e6
-echo "ugf_mhz = $&ugf_mhz"
-echo "pm_deg = $&pm"
+set wr_singlescale
+set wr_vecnames
+wrdata cmfb_loop.txt t
 .endc
 .end

@@ -13,10 +13,11 @@ XMnsrc vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 p
 XMndio vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * SOURCE-VOLTAGE REPLICA
-* one pair device, gate on VREF. The sink is 37.5 uA because the tuning diode returns
-* I_DAC (5 to 19 uA) into this node; the device keeps about the cells' 25 uA at mid code.
-XMrep vdd vref vs_rep vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XMrepsink vs_rep vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* Flipped follower. XMrep keeps the cells' tail current at about their drain-source voltage for
+* every code, while XMshunt takes the returned I_DAC (5 to 19 uA) at low impedance.
+XMrepsrc rep_d vbp vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58   $ 26 uA, what the cells' W=10 L=2 tails give from vbn
+XMrep rep_d vref vs_rep vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMshunt vs_rep rep_d vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * REFERENCE STRING
 * 10 uA through eight 2.5 kOhm units puts the taps at +/-25 mV and +/-100 mV about VREF
@@ -35,4 +36,5 @@ XMstrsink vthn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 cw_vbn vbn vss 20f
 cw_vbp vbp vss 20f
 cw_vs_rep vs_rep vss 10f
+cw_rep_d rep_d vss 2f
 .ends bias

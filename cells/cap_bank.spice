@@ -15,11 +15,11 @@ XCbgp bank_p vss sky130_fd_pr__cap_mim_m3_1 w={bankcm} l={bankcm}
 XCbgn bank_n vss sky130_fd_pr__cap_mim_m3_1 w={bankcm} l={bankcm}
 
 * BANK SWITCHES
-* pfet_01v8_lvt carries the 0.9 V level at ss and 1.62 V, where the nfet is nearly off; W=200 keeps one side near 100 Ohm there
+* pfet_01v8_lvt carries the 0.9 V level at ss and 1.62 V, where the nfet is nearly off; W=230 keeps the pair near 180 Ohm differential there
 XMsnp p lo bank_p vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMspp p lo_b bank_p vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 ad=58 as=58 pd=400.58 ps=400.58
+XMspp p lo_b bank_p vdd sky130_fd_pr__pfet_01v8_lvt w=230 l=0.35 ad=66.7 as=66.7 pd=460.58 ps=460.58
 XMsnn n lo bank_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMspn n lo_b bank_n vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 ad=58 as=58 pd=400.58 ps=400.58
+XMspn n lo_b bank_n vdd sky130_fd_pr__pfet_01v8_lvt w=230 l=0.35 ad=66.7 as=66.7 pd=460.58 ps=460.58
 
 * OFF-STATE TIES
 * only hold the idle bank at VREF, so minimum size

@@ -1,4 +1,4 @@
-.subckt replica vinp vinn vthp vthn pre intg chop vtune vref vbn vbp outp outn vdd vss crep=35.4
+.subckt replica vinp vinn vthp vthn pre intg chop vtune vref vbn vbp outp outn vdd vss crep=34.0
 
 * REPLICA TRANSCONDUCTOR
 Xgm rin_p rin_n rout_p rout_n vtune vref vbn vbp vdd vss gm_cell
@@ -96,11 +96,12 @@ XMosn rout_p short rout_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=
 XMosp rout_p short_b rout_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * PRECHARGE
-* the capacitor alone is charged to -V_th/2 from the threshold taps; the replica stays shorted
-XMpr1n outp pre vthn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMpr1p outp pre_b vthn vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMpr2n outn pre vthp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMpr2p outn pre_b vthp vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* the capacitor alone is charged to -V_th/2 from the threshold taps; the replica stays shorted.
+* 2/4 um switches keep the charging path near the taps' own 10 kOhm, so it settles in the two periods.
+XMpr1n outp pre vthn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr1p outp pre_b vthn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpr2n outn pre vthp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpr2p outn pre_b vthp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * WIRE ESTIMATES
 cw_outp outp vss 15f

@@ -1,14 +1,52 @@
 .subckt trim_dac b0 b1 b2 b3 b4 vbp vs_rep vtune vdd vss
 
 * CURRENT SOURCES
-* unit of the vbp diode (pfet_01v8 10/1 at 10 uA) is 1 uA per um of W at L=1.
+* Every branch is repeated from one unit (W=1.8 L=4.5, 0.45 uA from vbp at tt), so the steps keep
+* their ratios at every corner. Narrow single devices do not scale with W (W=0.45 L=1 gives 1.16 uA),
+* so binary-weighted widths would not be monotonic.
 * 5 uA offset and a 0.45 uA step span ff -20 C cap low (code 0) to ss 85 C cap high (code 31).
-XMs0 d0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.45 l=1 ad=0.131 as=0.131 pd=1.48 ps=1.48
-XMs1 d1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
-XMs2 d2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XMs3 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
-XMs4 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98
-XMsoff doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMs0 d0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMs1_1 d1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMs1_2 d1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMs2_1 d2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMs2_2 d2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMs2_3 d2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMs2_4 d2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMs3_1 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMs3_2 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMs3_3 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMs3_4 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMs3_5 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMs3_6 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMs3_7 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMs3_8 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMs4_1 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMs4_2 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMs4_3 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMs4_4 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMs4_5 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMs4_6 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMs4_7 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMs4_8 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMs4_9 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMs4_10 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMs4_11 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMs4_12 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMs4_13 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMs4_14 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMs4_15 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMs4_16 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMsoff_1 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18   $ 11 units, 4.95 uA
+XMsoff_2 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMsoff_3 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMsoff_4 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMsoff_5 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMsoff_6 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMsoff_7 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMsoff_8 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMsoff_9 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMsoff_10 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMsoff_11 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=4.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
 
 * BIT SWITCHES
 * the offset branch has a switch held on, so every branch drops the same voltage
@@ -37,4 +75,7 @@ XMdio vtune vtune vs_rep vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=
 
 * WIRE ESTIMATES
 cw_vtune vtune vss 20f
+cw_d4 d4 vss 5f
+cw_d3 d3 vss 3f
+cw_doff doff vss 3f
 .ends trim_dac

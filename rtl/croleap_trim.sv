@@ -43,7 +43,6 @@ module croleap_trim (
       pre       <= 1'b1;
       intg      <= 1'b0;
       chop      <= 1'b0;
-      cmp_clk   <= 1'b0;
     end else begin
       case (phase)
         START:
@@ -67,15 +66,13 @@ module croleap_trim (
         // precharge, so no switch on the replica capacitor moves while the
         // comparator resolves.
         INTEGRATE_SECOND: begin
-          phase   <= DECIDE;
-          intg    <= 1'b0;
-          cmp_clk <= 1'b1;
+          phase <= DECIDE;
+          intg  <= 1'b0;
         end
 
         DECIDE: begin
-          pre     <= 1'b1;
-          chop    <= 1'b0;
-          cmp_clk <= 1'b0;
+          pre  <= 1'b1;
+          chop <= 1'b0;
           if (cmp_out)
             trim[trial_bit] <= 1'b0;
           if (trial_bit == 3'd0)
@@ -91,5 +88,14 @@ module croleap_trim (
           phase <= HOLD;
       endcase
     end
+
+  // COMPARATOR CLOCK
+  // Clocked on the falling edge to give the preamplifier half a period to
+  // settle after the replica capacitor freezes at the start of DECIDE.
+  always_ff @(negedge clk or posedge reset)
+    if (reset)
+      cmp_clk <= 1'b0;
+    else
+      cmp_clk <= (phase == DECIDE);
 
 endmodule

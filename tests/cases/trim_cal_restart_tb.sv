@@ -5,6 +5,7 @@ module trim_cal_restart_tb;
 
   localparam real HALF_PERIOD = 250.0;  // 2 MHz
   localparam int  LAST_EDGE   = 28;     // edge after the CAL release that takes the last decision
+  localparam real RESOLVE     = 50.0;   // comparator and SR latch delay after the rising cmp_clk
 
   logic       clk = 1'b0;
   logic       cal;
@@ -19,6 +20,7 @@ module trim_cal_restart_tb;
   int         failed = 0;
   int         errors = 0;
   realtime    last_clock_rise = 0.0;
+  realtime    last_clock_fall = 0.0;
   realtime    last_cal_rise = 0.0;
 
   croleap_trim dut (
@@ -38,50 +40,78 @@ module trim_cal_restart_tb;
   initial forever begin
     #(HALF_PERIOD);
     if (clock_running) begin
-      if (!clk)
+      if (clk)
+        last_clock_fall = $realtime;
+      else
         last_clock_rise = $realtime;
       clk = ~clk;
     end
   end
 
   // COMPARATOR MODEL
-  // Latched on the rising cmp_clk like the StrongARM and its SR latch.
+  // Latched on the rising cmp_clk like the StrongARM and its SR latch. The
+  // result appears RESOLVE later and holds until the next rising cmp_clk, so
+  // a decision sampled too soon after cmp_clk rises gets the previous result.
   always @(posedge cmp_clk)
-    cmp_out <= (trim > target);
+    cmp_out <= #(RESOLVE) (trim > target);
 
-  // UNKNOWN OUTPUTS AND STRAY CHANGES
-  always @(trim, pre, intg, chop, cmp_clk, posedge clk)
-    if (armed) begin
-      if ((^{trim, pre, intg, chop, cmp_clk}) === 1'bx) begin
-        errors++;
-        $display("%t: unknown output trim=%b pre=%b intg=%b chop=%b cmp_clk=%b",
-                 $realtime, trim, pre, intg, chop, cmp_clk);
-      end
-      if ($realtime != last_clock_rise && $realtime != last_cal_rise) begin
-        errors++;
-        $display("%t: output changed away from a rising CLK or CAL edge", $realtime);
-      end
+  // UNKNOWN OUTPUTS
+  always @(trim, pre, intg, chop, cmp_clk, clk)
+    if (armed && (^{trim, pre, intg, chop, cmp_clk}) === 1'bx) begin
+      errors++;
+      $display("%t: unknown output trim=%b pre=%b intg=%b chop=%b cmp_clk=%b",
+               $realtime, trim, pre, intg, chop, cmp_clk);
+    end
+
+  // STRAY CHANGES
+  // CAL only ever clears cmp_clk, so cmp_clk rises on a falling CLK edge alone.
+  always @(trim, pre, intg, chop)
+    if (armed && $realtime != last_clock_rise && $realtime != last_cal_rise) begin
+      errors++;
+      $display("%t: trim, pre, intg or chop changed away from a rising CLK or CAL edge", $realtime);
+    end
+
+  always @(posedge cmp_clk)
+    if (armed && $realtime != last_clock_fall) begin
+      errors++;
+      $display("%t: cmp_clk rose away from a falling CLK edge", $realtime);
+    end
+
+  always @(negedge cmp_clk)
+    if (armed && $realtime != last_clock_fall && $realtime != last_cal_rise) begin
+      errors++;
+      $display("%t: cmp_clk fell away from a falling CLK or CAL edge", $realtime);
     end
 
   // EXPECTED OUTPUTS
   // Edges count from the CAL release. Edges 1 and 2 belong to the
   // synchroniser, each step has five edges from edge 3, and the fifth
-  // decision is taken at edge 28.
-  function automatic logic [8:0] expected_outputs(int edge_count, logic [4:0] code);
+  // decision is taken at edge 28. The period after edge 3 + 5 * step + 4 is
+  // the decide period, and cmp_clk is high from its falling edge to the
+  // falling edge of the period after it.
+  function automatic logic decide_period(int edge_count);
+    return edge_count >= 3 && edge_count < LAST_EDGE && (edge_count - 3) % 5 == 4;
+  endfunction
+
+  // Outputs in the period after edge_count, in its high half or, with late
+  // set, in its low half.
+  function automatic logic [8:0] expected_outputs(int edge_count, logic [4:0] code, logic late);
     int         step, phase, trial;
     logic [4:0] upper;
+    logic       comparator_clock;
 
+    comparator_clock = decide_period(late ? edge_count : edge_count - 1);
     if (edge_count < 3)
-      return {5'b10000, 4'b1000};
+      return {5'b10000, 3'b100, comparator_clock};
     if (edge_count >= LAST_EDGE)
-      return {code, 4'b1000};
+      return {code, 3'b100, comparator_clock};
 
     step  = (edge_count - 3) / 5;
     phase = (edge_count - 3) % 5;
     trial = 4 - step;
     upper = (code >> (trial + 1)) << (trial + 1);
     return {upper | (5'd1 << trial), phase < 2, phase == 2 || phase == 3,
-            phase >= 3, phase == 4};
+            phase >= 3, comparator_clock};
   endfunction
 
   function automatic logic [8:0] outputs_now();
@@ -98,11 +128,17 @@ module trim_cal_restart_tb;
   endtask
 
   // Check edges first_edge to last_edge of a search, counted from the CAL
-  // release, and return 100 ns after the last one.
+  // release, and the falling edges between them, and return 100 ns after the
+  // last rising edge.
   task automatic follow_search(int first_edge, int last_edge, logic [4:0] code, string label);
     for (int edge_count = first_edge; edge_count <= last_edge; edge_count++) begin
       @(posedge clk);
-      #10 compare(expected_outputs(edge_count, code), $sformatf("%s, edge %0d", label, edge_count));
+      #10 compare(expected_outputs(edge_count, code, 1'b0), $sformatf("%s, edge %0d", label, edge_count));
+      if (edge_count < last_edge) begin
+        @(negedge clk);
+        #10 compare(expected_outputs(edge_count, code, 1'b1),
+                    $sformatf("%s, falling edge after edge %0d", label, edge_count));
+      end
     end
     if (last_edge >= first_edge)
       #90;
