@@ -116,18 +116,20 @@ def stimulus(vdd, cal_release=3e-6, range_high=False, duty=0.5, input_cm_mv=0.0,
     if ramp is None:
         supply = f"vsupply vdd 0 {vdd}"
         reference = "vref_source vref_source 0 0.9"
-        current = "iref vdd iref 10u"
+        current = "iref reference_supply iref 10u"
     else:
         start, rise = ramp
         supply = f"vsupply vdd 0 pwl(0 0 {start} 0 {start + rise} {vdd})"
         reference = f"vref_source vref_source 0 pwl(0 0 {start} 0 {start + rise} 0.9)"
-        current = f"iref vdd iref pwl(0 0 {start} 0 {start + rise} 10u)"
+        current = f"iref reference_supply iref pwl(0 0 {start} 0 {start + rise} 10u)"
     return f"""
 * SUPPLY AND REFERENCES
 {supply}
 {reference}
 rref vref_source vref 1k
 cref vref 0 1n
+* IREF comes from a copy of the supply, so the supply current is the VDD pin's alone
+ereference reference_supply 0 vdd 0 1
 {current}
 
 * CLOCK, CAL AND RANGE

@@ -74,6 +74,16 @@ wrdata {low} out
     return curves, figure(found, "offset_v"), figure(found, "vtune_v")
 
 
+def check_same_draw(search_offset, offset, search_vtune, vtune):
+    """The held-code run must reproduce the search run's offset and vtune, or the mismatch draws differ."""
+    offset_difference = abs(offset - search_offset)
+    vtune_difference = abs(vtune - search_vtune)
+    print(f"draw_offset_difference_mv = {offset_difference * 1e3:.4f}")
+    print(f"draw_vtune_difference_mv = {vtune_difference * 1e3:.4f}")
+    if offset_difference > 3e-4 + 0.03 * abs(offset) or vtune_difference > 1e-3:
+        raise SystemExit("the held-code run did not reproduce the search run's state; the mismatch draws differ")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--duty", type=float, default=0.5, help="CLK duty cycle")
@@ -83,13 +93,7 @@ def main():
     code, search_offset, search_vtune = search(run, arguments.duty)
     curves, offset, vtune = response(run, code, "trimmed")
 
-    # same mismatch draw in both runs: offset and vtune at the same code must agree
-    offset_difference = abs(offset - search_offset)
-    vtune_difference = abs(vtune - search_vtune)
-    print(f"draw_offset_difference_mv = {offset_difference * 1e3:.4f}")
-    print(f"draw_vtune_difference_mv = {vtune_difference * 1e3:.4f}")
-    if offset_difference > 3e-4 + 0.03 * abs(offset) or vtune_difference > 1e-3:
-        raise SystemExit("the response run did not reproduce the search run's state; the mismatch draws differ")
+    check_same_draw(search_offset, offset, search_vtune, vtune)
 
     frequency, level = curves["high"]
     fc_high = cutoff(frequency, level)

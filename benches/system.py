@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+from croleap_bench import CODE_FROM_PINS, CLOCK_PERIOD, Run, stimulus, tone_drive
+from croleap_meas.errors import MeasurementError
+from croleap_meas.lockin import gain_db
+from croleap_meas.spice import figure, read_table
+
+RAMP = (1e-6, 10e-6)  # start and rise of supply and references
+CAL_DELAY = 5e-6  # CAL released after the ramp ends
+SEARCH_PERIODS = 27
+TONES = [(0.05, 100e3), (0.05, 1e6)]  # peak differential amplitude, frequency
+SETTLE = 5e-6
+WINDOW_PERIODS = 1  # of the lower tone
+
+
+def main():
+    run = Run()
+    cal_release = RAMP[0] + RAMP[1] + CAL_DELAY
+    tones_start = cal_release + (SEARCH_PERIODS + 3) * CLOCK_PERIOD
+    start = tones_start + SETTLE
+    stop = start + WINDOW_PERIODS / TONES[0][1]
+    record = run.folder / "system.txt"
+    deck = f"""Croleap from power-up through the trim to filtering
+{run.includes(logic=True)}
+{stimulus(run.vdd, cal_release=cal_release, drive=tone_drive(TONES, delay=tones_start), ramp=RAMP)}
+.control
+set wr_singlescale
+set wr_vecnames
+save vdd inp inn outp outn trim0 trim1 trim2 trim3 trim4 vsupply#branch xdut.pre
+tran 2n {stop:.6g} 0 10n
+{CODE_FROM_PINS}
+meas tran pre_max max v(xdut.pre)
+echo "pre_max = $&pre_max"
+meas tran supply_current avg i(vsupply) from={start:.6g} to={stop:.6g}
+let idd_ma = -supply_current * 1000
+echo "idd_ma = $&idd_ma"
+let input = v(inp) - v(inn)
+let out = v(outp) - v(outn)
+wrdata {record} input out
+.endc
+.end
+"""
+    found = run.simulate("system", deck)
+    if figure(found, "pre_max") < run.vdd / 2:
+        raise SystemExit("system: the logic never raised PRE; the co-simulation library did not load")
+    data = read_table(record, ["time", "input", "out"])
+    time, source, out = data[:, 0], data[:, 1], data[:, 2]
+    low = gain_db(time, out, source, TONES[0][1], start, WINDOW_PERIODS)
+    high = gain_db(time, out, source, TONES[1][1], start, WINDOW_PERIODS * round(TONES[1][1] / TONES[0][1]))
+    print(f"code = {int(round(figure(found, 'code')))}")
+    print(f"gain_100khz_db = {low:.3f}")
+    print(f"gain_1mhz_db = {high - low:.3f}")
+    print(f"idd_ma = {figure(found, 'idd_ma'):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        raise SystemExit(f"system: {error}")
