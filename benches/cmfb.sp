@@ -54,7 +54,7 @@ xgl2 n1p n1n nl nl vtune vref vbn vbp vdd 0 gm_cell
 * the core's N1 capacitor in the high range, where the common-mode load is least
 vlo lo 0 0
 vlob lob 0 {vdd}
-xc1 n1p n1n lo lob vref vdd 0 cap_bank main=32.5 cm=16 bank=38.0 bankcm=16
+xc1 n1p n1n lo lob vref vdd 0 cap_bank main=32.5 cm=16 bank=38.2 bankcm=16
 
 .control
 * Middlebrook double injection, each injection applied to the four breaks at once. The four

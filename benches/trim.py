@@ -13,13 +13,13 @@ SEARCH_PERIODS = 27
 UNTRIMMED_CODE = 16
 
 
-def search(run, duty):
+def search(run, duty, input_cm_mv=0.0):
     """Trim transient with the logic in the loop; returns the code and the held state at the end."""
     stop = CAL_RELEASE + (SEARCH_PERIODS + 3) * CLOCK_PERIOD
     window = f"{stop - 2 * CLOCK_PERIOD:.6g} {stop:.6g}"
     deck = f"""Croleap trim search with the logic in the loop
 {run.includes(logic=True)}
-{stimulus(run.vdd, cal_release=CAL_RELEASE, duty=duty)}
+{stimulus(run.vdd, cal_release=CAL_RELEASE, duty=duty, input_cm_mv=input_cm_mv)}
 .control
 save vdd outp outn trim0 trim1 trim2 trim3 trim4 xdut.vtune xdut.pre
 tran 1n {stop:.6g} 0 5n
@@ -40,14 +40,14 @@ echo "pre_max = $&pre_max"
     return int(round(figure(found, "code"))), figure(found, "offset_v"), figure(found, "vtune_v")
 
 
-def response(run, code, name):
+def response(run, code, name, input_cm_mv=0.0):
     """Operating point and AC response at a held code in both ranges."""
     high = run.folder / f"{name}_high.txt"
     low = run.folder / f"{name}_low.txt"
     deck = f"""Croleap response at held code {code}
 {run.includes(logic=False)}
 {held_logic(code)}
-{stimulus(run.vdd, cal_release=None, drive=ac_drive())}
+{stimulus(run.vdd, cal_release=None, drive=ac_drive(), input_cm_mv=input_cm_mv)}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -87,11 +87,12 @@ def check_same_draw(search_offset, offset, search_vtune, vtune):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--duty", type=float, default=0.5, help="CLK duty cycle")
+    parser.add_argument("--input-cm-mv", type=float, default=0.0, help="input common mode against VREF")
     arguments = parser.parse_args()
     run = Run()
 
-    code, search_offset, search_vtune = search(run, arguments.duty)
-    curves, offset, vtune = response(run, code, "trimmed")
+    code, search_offset, search_vtune = search(run, arguments.duty, arguments.input_cm_mv)
+    curves, offset, vtune = response(run, code, "trimmed", arguments.input_cm_mv)
 
     check_same_draw(search_offset, offset, search_vtune, vtune)
 
@@ -104,7 +105,7 @@ def main():
     gain_low = level_low[0]
     dc_gain, _ = worst_from_zero([gain_high, gain_low])
 
-    untrimmed, _, _ = response(run, UNTRIMMED_CODE, "untrimmed")
+    untrimmed, _, _ = response(run, UNTRIMMED_CODE, "untrimmed", arguments.input_cm_mv)
     fc_untrimmed = cutoff(*untrimmed["high"])
 
     print(f"code = {code}")

@@ -13,9 +13,9 @@ Xgt3 outn outp outp outn vtune vref vbn vbp vdd vss gm_cell
 
 * NODE CAPACITORS
 * drawn values leave room for each node's own cell, wire and load parasitics
-Xc1 n1p n1n lo lo_b vref vdd vss cap_bank main=32.5 cm=16 bank=38.0 bankcm=16
-Xcl nlp nln lo lo_b vref vdd vss cap_bank main=53.4 cm=16 bank=55.3 bankcm=16
-Xc3 outp outn lo lo_b vref vdd vss cap_bank main=34.8 cm=16 bank=38.0 bankcm=16
+Xc1 n1p n1n lo lo_b vref vdd vss cap_bank main=32.5 cm=16 bank=38.2 bankcm=16
+Xcl nlp nln lo lo_b vref vdd vss cap_bank main=53.4 cm=16 bank=55.6 bankcm=16
+Xc3 outp outn lo lo_b vref vdd vss cap_bank main=34.8 cm=16 bank=38.2 bankcm=16
 
 * TRIM REPLICA
 Xrep vinp vinn vthp vthn pre intg chop vtune vref vbn vbp repp repn vdd vss replica crep=34.0
