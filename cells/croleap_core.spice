@@ -18,7 +18,7 @@ Xcl nlp nln lo lo_b vref vdd vss cap_bank main=53.4 cm=16 bank=55.6 bankcm=16
 Xc3 outp outn lo lo_b vref vdd vss cap_bank main=34.8 cm=16 bank=38.2 bankcm=16
 
 * TRIM REPLICA
-Xrep vinp vinn vthp vthn pre intg chop vtune vref vbn vbp repp repn vdd vss replica crep=34.0
+Xrep vinp vinn vthp vthn pre intg chop vtune vref vbn vbp repp repn vdd vss replica crep=33.7
 
 * WIRE ESTIMATES
 cw_n1p n1p vss 20f

@@ -1,52 +1,50 @@
 .subckt trim_dac b0 b1 b2 b3 b4 vbp vs_rep vtune vdd vss
 
 * CURRENT SOURCES
-* Every branch is repeated from one unit (W=2 L=4.5, 0.5 uA from vbp at tt), so the steps keep
+* Every branch is repeated from one unit (W=2.2 L=4.5, 0.55 uA from vbp at tt), so the steps keep
 * their ratios at every corner. Narrow single devices do not scale with W (W=0.45 L=1 gives 1.16 uA),
 * so binary-weighted widths would not be monotonic.
-* 5.5 uA offset and a 0.5 uA step span ff -20 C cap low (code 0) to ss 85 C cap high (code 31).
-XMs0 d0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs1_1 d1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs1_2 d1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs2_1 d2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs2_2 d2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs2_3 d2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs2_4 d2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs3_1 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs3_2 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs3_3 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs3_4 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs3_5 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs3_6 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs3_7 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs3_8 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs4_1 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs4_2 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs4_3 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs4_4 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs4_5 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs4_6 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs4_7 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs4_8 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs4_9 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs4_10 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs4_11 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs4_12 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs4_13 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs4_14 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs4_15 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs4_16 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsoff_1 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 11 units, 5.5 uA
-XMsoff_2 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsoff_3 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsoff_4 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsoff_5 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsoff_6 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsoff_7 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsoff_8 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsoff_9 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsoff_10 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsoff_11 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4.95 uA offset and a 0.55 uA step span ff -20 C cap low (code 0) to ss 85 C cap high (code 31).
+XMs0 d0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMs1_1 d1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMs1_2 d1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMs2_1 d2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMs2_2 d2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMs2_3 d2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMs2_4 d2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMs3_1 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMs3_2 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMs3_3 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMs3_4 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMs3_5 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMs3_6 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMs3_7 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMs3_8 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMs4_1 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMs4_2 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMs4_3 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMs4_4 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMs4_5 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMs4_6 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMs4_7 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMs4_8 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMs4_9 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMs4_10 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMs4_11 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMs4_12 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMs4_13 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMs4_14 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMs4_15 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMs4_16 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMsoff_1 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 9 units, 4.95 uA
+XMsoff_2 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMsoff_3 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMsoff_4 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMsoff_5 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMsoff_6 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMsoff_7 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMsoff_8 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMsoff_9 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
 
 * BIT SWITCHES
 * the offset branch has a switch held on, so every branch drops the same voltage
