@@ -24,3 +24,31 @@ tt: build
 
 clean:
 	rm -rf build
+
+# RUNS OUTSIDE CI
+# Each writes its log to build/review/; results are copied into doc/runs.rst by hand.
+REVIEW_RUNS := \
+	replica_trip:tt gm_cell_dc:tt gm_cell_ac:tt gm_cell_ac:slow gm_cell_ac:fast \
+	bias:tt trim_dac:tt strongarm:tt cap_bank:tt cap_bank:slow cap_bank:fast \
+	trim_cm_high_reported:tt trim_cm_low_reported:tt
+
+.PHONY: review-runs gm-code-plot
+review-runs: build
+	mkdir -p build/review
+	@for run in $(REVIEW_RUNS); do \
+		bench=$${run%%:*}; corner=$${run##*:}; \
+		echo "== $$bench at $$corner"; \
+		signoff sim signoff/croleap.toml $$bench --corner $$corner > build/review/$$bench.$$corner.log 2>&1; \
+		grep -E "^$$bench " build/review/$$bench.$$corner.log || { cat build/review/$$bench.$$corner.log; exit 1; }; \
+	done
+
+# Gm against the trim code at tt and at the two range corners
+gm-code-plot: build
+	mkdir -p build/review
+	signoff sim signoff/croleap.toml gm_code --corner tt > build/review/gm_code.tt.log 2>&1
+	cp build/signoff/croleap.sim.gm_code/spec/gm_code/tt/gm_code.csv build/review/gm_code.tt.csv
+	signoff sim signoff/croleap.toml gm_code --corner slow --at temp=85 > build/review/gm_code.slow_hot.log 2>&1
+	cp build/signoff/croleap.sim.gm_code/spec/gm_code/*/gm_code.csv build/review/gm_code.slow_hot.csv
+	signoff sim signoff/croleap.toml gm_code --corner fast --at temp=-20 > build/review/gm_code.fast_cold.log 2>&1
+	cp build/signoff/croleap.sim.gm_code/spec/gm_code/*/gm_code.csv build/review/gm_code.fast_cold.csv
+	$(PYTHON) doc/plot_gm_code.py build/review doc/gm_code.png
