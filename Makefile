@@ -39,7 +39,7 @@ review-runs: build
 		bench=$${run%%:*}; corner=$${run##*:}; \
 		echo "== $$bench at $$corner"; \
 		signoff sim signoff/croleap.toml $$bench --corner $$corner > build/review/$$bench.$$corner.log 2>&1; \
-		grep -E "^$$bench " build/review/$$bench.$$corner.log || { cat build/review/$$bench.$$corner.log; exit 1; }; \
+		if grep -qE "Error|failed|gave no value" build/review/$$bench.$$corner.log; then cat build/review/$$bench.$$corner.log; exit 1; fi; grep -E "^$$bench " build/review/$$bench.$$corner.log; \
 	done
 
 # Gm against the trim code at tt and at the two range corners

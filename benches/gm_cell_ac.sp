@@ -1,5 +1,7 @@
 gm_cell short-circuit transconductance phase at 1 MHz
 
+.include $ROOT/cells/gm_cell.spice
+
 .param idac=10u
 
 * BIAS AND REFERENCES

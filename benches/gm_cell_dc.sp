@@ -1,5 +1,7 @@
 gm_cell dc figures at the nominal tuning current
 
+.include $ROOT/cells/gm_cell.spice
+
 .param idac=10u vid=0
 
 * BIAS AND REFERENCES

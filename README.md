@@ -21,12 +21,34 @@ The trim compares a replica integrator against the bench clock: a replica cell c
 
 ## Results
 
-Every figure below is from the transistor-level schematic (junction areas and estimated wire loads) at the typical corner, from `signoff run signoff/croleap.toml` of this landing (report in build/signoff/croleap/report.json).
-Nothing is drawn or extracted yet, and the Verilog-A model is not built, so no figure comes from a layout or the model.
+The figures below come from `signoff run signoff/croleap.toml` of this landing, on the transistor-level schematic with junction areas and estimated wire loads, at the corners tt (1.80 V, 27 C), slow (ss, 1.62 V, -20 C, res and cap high) and fast (ff, 1.98 V, 85 C, res and cap low), with the cutoff rows also at -20 C and 85 C at each corner.
+Nothing is drawn or extracted yet and the Verilog-A model is not built, so no figure comes from a layout or the model.
+The range gives the least and greatest value over the runs of the row.
 
-RESULTS_TABLE
+| Row | Limit | Result | Worst at | Status |
+|---|---|---|---|---|
+| fc_high, -3 dB cutoff, high range | 950 to 1050 kHz | 972.6 to 1031.8 kHz | tt, -20 C, sample 6 | met (schematic) |
+| fc_low, -3 dB cutoff, low range | 475 to 525 kHz | 462.8 to 507.5 kHz | fast, -20 C | missed (schematic), pending |
+| dc_gain, DC differential gain | -1 to +1 dB | -0.049 to -0.017 dB | slow | met (schematic) |
+| atten_3fc, attenuation at 3 fc | at least 26 dB | 28.84 to 28.98 dB | slow | met (schematic) |
+| hd3, 200 mVpp at 100 kHz, worse range | at most -40 dBc | -46.5 to -44.7 dBc | fast | met (schematic) |
+| hd3_stretch | at most -46 dBc | -44.7 dBc | fast | missed (stretch, gates nothing) |
+| noise, input-referred, 10 kHz to 1 MHz | at most 200 uVrms | 139.8 to 167.5 uVrms | fast | met (schematic, estimate from .noise) |
+| noise_stretch | at most 140 uVrms | 167.5 uVrms | fast | missed (stretch, gates nothing) |
+| idd, supply current at tt | at most 1.4 mA | 0.597 mA | tt | met (schematic, from a transient) |
+| function_tt, gain at 1 MHz against 100 kHz | -3.73 to -2.42 dB | -2.622 dB | tt | met (schematic) |
+| function, the same at every corner | -3.73 to -2.42 dB | -3.348 to -2.622 dB | tt | met (schematic) |
+| cmfb_pm, common-mode loop on N1 | at least 45 degrees | 63.2 to 69.2 degrees | fast | met (schematic) |
+| startup, common-mode error 5 us after the ramp | 0 to 50 mV | 0.47 to 0.55 mV | | met (schematic) |
+| dc_gain_cm_high / dc_gain_cm_low, input at VREF ± 10 mV | -1 to +1 dB | -0.449 / +0.369 dB | tt | met (schematic) |
+| fc_duty45 / fc_duty55, trim at 45% and 55% duty | 950 to 1050 kHz | 991.4 to 1010.8 kHz | tt, 2 samples | met (schematic) |
+| model_fc, logic_bench, logic_reset, flow rows | | not built | | pending |
+
+The noise figure is an estimate from .noise at the held code, because ngspice has no periodic noise analysis.
+Runs made outside CI, with their commands, are in doc/runs.rst, and the review findings with the run that covers each are in doc/design_review.rst.
 
 The rows that are not met, and every part of the specification not built yet, are listed in signoff/pending, which CI prints.
+The CI run of this landing took WALL_TIME.
 
 ## Pins
 
