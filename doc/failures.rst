@@ -72,3 +72,17 @@ vlnggen output name
 
 vlnggen takes its output name from a .v source and finds none among .sv files, so it writes a library called `.so`.
 The make rule runs it in a folder of its own and renames the result.
+
+Trimmed cutoff low at the corners (open)
+----------------------------------------
+
+With C_rep centred on the tt mismatch samples, the trimmed high-range cutoff is 955 kHz at slow and 961 kHz at fast, against 1010 kHz at tt (CI report of this landing).
+At fast and -20 C the search ends at code 2, where one DAC step is about 5.8%, and fc_low is 462.8 kHz, below its 475 kHz limit.
+The replica's effective integrating capacitance moves more than the MIM over corners (bench replica_trip, doc/runs.rst), which points at the replica chopper and its charge sharing rather than at the filter.
+The cause is not yet isolated, so there is no fix yet. The row stays in signoff/pending.
+
+DAC range at ss and 85 C (open)
+-------------------------------
+
+At ss, 1.62 V, 85 C with the MIM high, code 31 gives 47.1 uS against a target near 44.6 uS, and the trim at slow and 85 C ends at code 31 (code_at_rail = 1).
+A wider step would cost quantisation error at the low codes, where the step is already 5.8%, so the DAC split is left for the corner closure.
