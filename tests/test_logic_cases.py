@@ -1,4 +1,5 @@
 import pathlib
+import re
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -6,11 +7,13 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 def test_logic_cases():
     result = subprocess.run(
-        ["make", "logic-cases"],
+        ["make", "--no-print-directory", "logic-cases"],
         cwd=ROOT,
         capture_output=True,
         text=True,
     )
-    lines = result.stdout.strip().splitlines()
     assert result.returncode == 0, result.stdout[-4000:] + result.stderr[-4000:]
-    assert lines and lines[-1].endswith(" 0 failed"), result.stdout[-4000:]
+    closing = [line for line in result.stdout.splitlines() if re.fullmatch(r"\d+ passed, \d+ failed", line.strip())]
+    assert closing, result.stdout[-4000:]
+    passed, failed = map(int, re.findall(r"\d+", closing[-1]))
+    assert failed == 0 and passed > 0, closing[-1]
