@@ -86,8 +86,8 @@ Second review
    * - SR2
      - Nothing set the half-step shift of the trip point, so with the trip at exactly 1.00 MHz a target just below code 1 at ff, -20 C, MIM low leaves code 0, 4.5% low, and about 936 kHz after the other terms.
      - high
-     - The shift is put in C_rep alone: with vtune swept continuously to the trip point at tt (bench ``replica_trip``), the filter cutoff at that vtune is 1.00 MHz plus half the largest simulated step (bench ``gm_code``). The taps are unchanged.
-     - Benches ``replica_trip`` and ``gm_code`` at tt, and the filter response at the codes either side of the trip (recorded in the run log).
+     - The shift is put in C_rep alone and the taps are unchanged. The continuous trip at tt (bench ``replica_trip``) sat near 1021 kHz, but the comparator's systematic offset moves the loop's trip about one code higher, so C_rep was set from the trim's fixed-seed samples at tt to centre them near 1.00 MHz plus half the largest step of bench ``gm_code`` (5.8%).
+     - Benches ``replica_trip`` and ``gm_code`` at tt (run log); row fc_high on the 16 fixed-seed samples at tt in CI. The drop of the trimmed cutoff at the slow and fast corners is still open (signoff/pending).
    * - SR3
      - Power-up with CAL low never trims the filter, and the registers can wake in hold with any code.
      - medium
