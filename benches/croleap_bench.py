@@ -99,9 +99,9 @@ def stimulus(vdd, cal_release=3e-6, range_high=False, duty=0.5, input_cm_mv=0.0,
     """
     high = 0.0 if not range_high else vdd
     if cal_release is None:
-        cal = "vcal cal_source 0 0"
+        cal = "vcal cal_level 0 0"
     else:
-        cal = f"vcal cal_source 0 pwl(0 {vdd} {cal_release:.6g} {vdd} {cal_release + 1e-9:.6g} 0)"
+        cal = f"vcal cal_level 0 pwl(0 1 {cal_release:.6g} 1 {cal_release + 1e-9:.6g} 0)"
     mixer = []
     for side, sign in (("p", 0), ("n", 1)):
         node = "mixer_cm"
@@ -119,9 +119,10 @@ def stimulus(vdd, cal_release=3e-6, range_high=False, duty=0.5, input_cm_mv=0.0,
         current = "iref reference_supply iref 10u"
     else:
         start, rise = ramp
-        supply = f"vsupply vdd 0 pwl(0 0 {start} 0 {start + rise} {vdd})"
-        reference = f"vref_source vref_source 0 pwl(0 0 {start} 0 {start + rise} 0.9)"
-        current = f"iref reference_supply iref pwl(0 0 {start} 0 {start + rise} 10u)"
+        end = start + rise
+        supply = f"vsupply vdd 0 pwl(0 0 {start:.6g} 0 {end:.6g} {vdd})"
+        reference = f"vref_source vref_source 0 pwl(0 0 {start:.6g} 0 {end:.6g} 0.9)"
+        current = f"iref reference_supply iref pwl(0 0 {start:.6g} 0 {end:.6g} 10u)"
     return f"""
 * SUPPLY AND REFERENCES
 {supply}
@@ -133,9 +134,12 @@ ereference reference_supply 0 vdd 0 1
 {current}
 
 * CLOCK, CAL AND RANGE
-vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {width:.4g} {CLOCK_PERIOD:.4g})
+* drivers swing to the supply as it ramps
+vclock clock_level 0 pulse(0 1 0 1n 1n {width:.4g} {CLOCK_PERIOD:.4g})
+bclock clock_source 0 v = v(clock_level) * v(vdd)
 rclock clock_source clk 50
 {cal}
+bcal cal_source 0 v = v(cal_level) * v(vdd)
 rcal cal_source cal 50
 vrange range_source 0 {high}
 rrange range_source range 50

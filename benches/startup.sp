@@ -18,9 +18,11 @@ ereference reference_supply 0 vdd 0 1
 iref reference_supply iref pwl(0 0 1u 0 11u 10u)
 
 * CLOCK, CAL AND RANGE
-vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 249n 500n)
+* drivers swing to the supply as it ramps, and CAL is held high
+vclock clock_level 0 pulse(0 1 0 1n 1n 249n 500n)
+bclock clock_source 0 v = v(clock_level) * v(vdd)
 rclock clock_source clk 50
-vcal cal_source 0 pwl(0 0 1u 0 11u {vdd})
+bcal cal_source 0 v = v(vdd)
 rcal cal_source cal 50
 vrange range_source 0 0
 rrange range_source range 50
