@@ -1,6 +1,7 @@
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 
@@ -23,6 +24,7 @@ set ngbehavior=hsa
 ERROR_LINE = re.compile(r"^\s*(error|fatal)|could not find|no such file|doAnalyses: |simulation\(s\) aborted|timestep too small", re.I)
 
 CLOCK_PERIOD = 500e-9
+CAL_HELD = "held"
 TRIM_BITS = 5
 
 
@@ -48,7 +50,12 @@ class Run:
                 continue
             lines.append(f".include {ROOT / 'cells' / (cell + '.spice')}")
         if logic:
-            lines.insert(0, f'.param trim_logic_library="{ROOT / "build" / "croleap_trim_cosim.so"}"')
+            # ngspice lowercases the string, so the library is copied beside the deck under a lowercase name
+            library = ROOT / "build" / "croleap_trim_cosim.so"
+            if not library.is_file():
+                raise SystemExit(f"{library} is missing; run make build")
+            shutil.copy(library, self.folder / "croleap_trim_cosim.so")
+            lines.insert(0, '.param trim_logic_library="./croleap_trim_cosim.so"')
         return "\n".join(lines)
 
     def simulate(self, name, deck, minutes=20):
@@ -95,11 +102,14 @@ def held_logic(code):
 def stimulus(vdd, cal_release=3e-6, range_high=False, duty=0.5, input_cm_mv=0.0, drive=(), ramp=None):
     """Bench around one croleap instance: references, clock, CAL, RANGE, the mixer model and the output load.
 
+    cal_release: None holds CAL low, CAL_HELD holds it high, a time releases it then.
     ramp: None for steady supplies, or (start, rise) in seconds for supply and references rising together.
     """
     high = 0.0 if not range_high else vdd
     if cal_release is None:
         cal = "vcal cal_level 0 0"
+    elif cal_release == CAL_HELD:
+        cal = "vcal cal_level 0 1"
     else:
         cal = f"vcal cal_level 0 pwl(0 1 {cal_release:.6g} 1 {cal_release + 1e-9:.6g} 0)"
     mixer = []

@@ -86,3 +86,9 @@ DAC range at ss and 85 C (open)
 
 At ss, 1.62 V, 85 C with the MIM high, code 31 gives 47.1 uS against a target near 44.6 uS, and the trim at slow and 85 C ends at code 31 (code_at_rail = 1).
 A wider step would cost quantisation error at the low codes, where the step is already 5.8%, so the DAC split is left for the corner closure.
+
+Library path lowercased
+-----------------------
+
+The first CI run from a clean clone in a folder with capitals failed every bench that runs the logic, because ngspice lowercases the string parameter that carries the d_cosim library path, and d_cosim could not open it.
+The command benches now copy the library beside their deck under a lowercase name and pass a relative path, and the start-up bench became a command bench for the same reason.
