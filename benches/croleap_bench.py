@@ -9,7 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from croleap_meas.errors import MeasurementError  # noqa: E402
-from croleap_meas.spice import figures  # noqa: E402
+from croleap_meas.spice import figure, figures  # noqa: E402
 
 # cells above the leaf blocks that signoff supplies, lowest first
 UPPER_LEVELS = ["gm_cell", "gm_cell_x2", "replica", "croleap_core", "trim_logic", "croleap"]
@@ -186,6 +186,25 @@ def tone_drive(tones, delay=0.0):
         (f"sin(0 {amplitude / 2:.6g} {frequency:.6g} {delay:.6g})", f"sin(0 {-amplitude / 2:.6g} {frequency:.6g} {delay:.6g})")
         for amplitude, frequency in tones
     ]
+
+
+# operating point at a held code; the search run's end must reproduce it
+HELD_STATE = """op
+let offset_v = v(outp) - v(outn)
+let vtune_v = v(xdut.vtune)
+echo "offset_v = $&offset_v"
+echo "vtune_v = $&vtune_v"
+"""
+
+# PRE is high in reset, so a run where it never rose had no logic
+LOGIC_ALIVE = """meas tran pre_max max v(xdut.pre)
+echo "pre_max = $&pre_max"
+"""
+
+
+def check_logic_alive(run, found, name):
+    if figure(found, "pre_max") < run.vdd / 2:
+        raise SystemExit(f"{name}: the logic never raised PRE; the co-simulation library did not load")
 
 
 CODE_FROM_PINS = """let supply = v(vdd)[length(time) - 1]

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 import numpy as np
 
-from croleap_bench import Run, ac_drive, held_logic, stimulus
+from croleap_bench import HELD_STATE, Run, ac_drive, held_logic, stimulus
 from croleap_meas.errors import MeasurementError
 from croleap_meas.noise import input_referred, integrated_rms
-from croleap_meas.spice import complex_column, read_table
+from croleap_meas.spice import complex_column, figure, read_table
 import trim
 
 BAND = (10e3, 1e6)
@@ -22,11 +22,7 @@ def main():
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let offset_v = v(outp) - v(outn)
-let vtune_v = v(xdut.vtune)
-echo "offset_v = $&offset_v"
-echo "vtune_v = $&vtune_v"
+{HELD_STATE}
 ac dec 40 {BAND[0]:.6g} {BAND[1]:.6g}
 let out = v(outp) - v(outn)
 wrdata {gain} out
@@ -37,7 +33,7 @@ wrdata {spectrum} onoise_spectrum
 .end
 """
     found = run.simulate("noise", deck)
-    trim.check_same_draw(search_offset, found["offset_v"], search_vtune, found["vtune_v"])
+    trim.check_same_draw(search_offset, figure(found, "offset_v"), search_vtune, figure(found, "vtune_v"))
     response = read_table(gain, ["frequency", "out", "out"])
     density = read_table(spectrum, ["frequency", "onoise_spectrum"])
     if not np.allclose(response[:, 0], density[:, 0], rtol=1e-9):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-from croleap_bench import CODE_FROM_PINS, CLOCK_PERIOD, Run, stimulus, tone_drive
+from croleap_bench import CODE_FROM_PINS, CLOCK_PERIOD, LOGIC_ALIVE, Run, check_logic_alive, stimulus, tone_drive
 from croleap_meas.errors import MeasurementError
 from croleap_meas.lockin import gain_db
 from croleap_meas.spice import figure, read_table
@@ -28,9 +28,7 @@ set wr_vecnames
 save vdd inp inn outp outn trim0 trim1 trim2 trim3 trim4 vsupply#branch xdut.pre
 tran 2n {stop:.6g} 0 10n
 {CODE_FROM_PINS}
-meas tran pre_max max v(xdut.pre)
-echo "pre_max = $&pre_max"
-meas tran supply_current avg i(vsupply) from={start:.6g} to={stop:.6g}
+{LOGIC_ALIVE}meas tran supply_current avg i(vsupply) from={start:.6g} to={stop:.6g}
 let idd_ma = -supply_current * 1000
 echo "idd_ma = $&idd_ma"
 let input = v(inp) - v(inn)
@@ -40,8 +38,7 @@ wrdata {record} input out
 .end
 """
     found = run.simulate("system", deck)
-    if figure(found, "pre_max") < run.vdd / 2:
-        raise SystemExit("system: the logic never raised PRE; the co-simulation library did not load")
+    check_logic_alive(run, found, "system")
     data = read_table(record, ["time", "input", "out"])
     time, source, out = data[:, 0], data[:, 1], data[:, 2]
     low = gain_db(time, out, source, TONES[0][1], start, WINDOW_PERIODS)

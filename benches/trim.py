@@ -3,7 +3,7 @@ import argparse
 
 import numpy as np
 
-from croleap_bench import CODE_FROM_PINS, CLOCK_PERIOD, ROOT, Run, ac_drive, held_logic, stimulus
+from croleap_bench import CODE_FROM_PINS, CLOCK_PERIOD, HELD_STATE, LOGIC_ALIVE, Run, ac_drive, check_logic_alive, held_logic, stimulus
 from croleap_meas.errors import MeasurementError
 from croleap_meas.response import attenuation, cutoff, magnitude_db, worst_from_zero
 from croleap_meas.spice import complex_column, figure, read_table
@@ -27,16 +27,14 @@ tran 1n {stop:.6g} 0 5n
 let differential = v(outp) - v(outn)
 meas tran offset_v avg differential from={window.split()[0]} to={window.split()[1]}
 meas tran vtune_v avg v(xdut.vtune) from={window.split()[0]} to={window.split()[1]}
-meas tran pre_max max v(xdut.pre)
 echo "offset_v = $&offset_v"
 echo "vtune_v = $&vtune_v"
-echo "pre_max = $&pre_max"
+{LOGIC_ALIVE}
 .endc
 .end
 """
     found = run.simulate("search", deck)
-    if figure(found, "pre_max") < run.vdd / 2:
-        raise SystemExit("search: the logic never raised PRE; the co-simulation library did not load")
+    check_logic_alive(run, found, "search")
     return int(round(figure(found, "code"))), figure(found, "offset_v"), figure(found, "vtune_v")
 
 
@@ -51,11 +49,7 @@ def response(run, code, name, input_cm_mv=0.0):
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let offset_v = v(outp) - v(outn)
-let vtune_v = v(xdut.vtune)
-echo "offset_v = $&offset_v"
-echo "vtune_v = $&vtune_v"
+{HELD_STATE}
 ac dec 40 10k 10meg
 let out = v(outp) - v(outn)
 wrdata {high} out
