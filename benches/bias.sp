@@ -11,8 +11,8 @@ rvref vref_src vref 1k
 cvref vref 0 1n
 
 * DAC STAND-IN
-* The tuning diode returns the DAC current into vs_rep, 12 uA near the nominal code.
-idac 0 vs_rep dc 12u
+* The tuning and dump diodes return the whole DAC current into vs_rep, about 20 uA at every code.
+idac 0 vs_rep dc 20u
 
 * DEVICE UNDER TEST
 xdut iref vref vbn vbp vs_rep vthp vinp vinn vthn vdd 0 bias
@@ -40,12 +40,20 @@ end
 
 let tap_error_uv = worst*1e6
 let vref_shift_mv = (v(vref) - v(vref_src))*1000
+let vref_pin_na = (v(vref_src) - v(vref))/1k*1e9
+let th_cm_uv = ((v(vthp) + v(vthn))/2 - vmid)*1e6
+let in_cm_uv = ((v(vinp) + v(vinn))/2 - vmid)*1e6
+let tap_ratio = (v(vthp) - v(vthn))/(v(vinp) - v(vinn))
 let vs_rep_v = v(vs_rep)
 let vbn_v = v(vbn)
 let vbp_v = v(vbp)
 let idd_ua = -i(vdd)*1e6
 echo "tap_error_uv = $&tap_error_uv"
 echo "vref_shift_mv = $&vref_shift_mv"
+echo "vref_pin_na = $&vref_pin_na"
+echo "th_cm_uv = $&th_cm_uv"
+echo "in_cm_uv = $&in_cm_uv"
+echo "tap_ratio = $&tap_ratio"
 echo "vs_rep_v = $&vs_rep_v"
 echo "vbn_v = $&vbn_v"
 echo "vbp_v = $&vbp_v"

@@ -20,7 +20,7 @@ xbuflo range_src 0 0 vddd vddd lo sky130_fd_sc_hd__buf_2
 xinvlo range_src 0 0 vddd vddd lo_b sky130_fd_sc_hd__inv_2
 
 * DEVICE UNDER TEST
-xdut p n lo lo_b vref vdd 0 cap_bank main=32.5 cm=16 bank=38.2 bankcm=16
+xdut p n lo lo_b vref vdd 0 cap_bank_n1
 
 .control
 ac lin 3 500k 1meg

@@ -12,7 +12,7 @@ from croleap_meas.errors import MeasurementError  # noqa: E402
 from croleap_meas.spice import figure, figures  # noqa: E402
 
 # cells above the leaf blocks that signoff supplies, lowest first
-UPPER_LEVELS = ["gm_cell", "gm_cell_x2", "replica", "croleap_core", "trim_logic", "croleap"]
+UPPER_LEVELS = ["gm_cell", "replica", "croleap_core", "trim_logic", "croleap"]
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -43,12 +43,17 @@ class Run:
         self.seed = os.environ.get("SIGNOFF_SEED", "")
         (self.folder / ".spiceinit").write_text(SPICEINIT)
 
-    def includes(self, logic=True):
+    def includes(self, logic=True, replaced=None):
+        """The kit, the leaf blocks and the levels above; replaced maps a level to the text that stands for it."""
+        replaced = replaced or {}
         lines = [f".include {self.header}", f".include {self.netlist}"]
         for cell in UPPER_LEVELS:
             if cell == "trim_logic" and not logic:
                 continue
-            lines.append(f".include {ROOT / 'cells' / (cell + '.spice')}")
+            if cell in replaced:
+                lines.append(replaced[cell])
+            else:
+                lines.append(f".include {ROOT / 'cells' / (cell + '.spice')}")
         if logic:
             # ngspice lowercases the string, so the library is copied beside the deck under a lowercase name
             library = ROOT / "build" / "croleap_trim_cosim.so"
@@ -77,7 +82,7 @@ class Run:
         return figures(log)
 
 
-def held_logic(code):
+def held_logic(code, pre=1, intg=0, chop=0):
     """A stand-in for trim_logic that holds one code, as the logic does after a search.
 
     It has no devices, so the analog netlist and its mismatch draw equal those of the run with the logic.
@@ -86,7 +91,7 @@ def held_logic(code):
         raise MeasurementError(f"code {code} is out of range")
     lines = [".subckt trim_logic clk cal cmp_out trim0 trim1 trim2 trim3 trim4 pre intg chop cmp_clk vdd vss"]
     levels = {f"trim{bit}": (code >> bit) & 1 for bit in range(TRIM_BITS)}
-    levels.update(pre=1, intg=0, chop=0, cmp_clk=0)
+    levels.update(pre=pre, intg=intg, chop=chop, cmp_clk=0)
     for net, level in levels.items():
         lines.append(f"a{net} {net}_digital {'held_high' if level else 'held_low'}")
         lines.append(f"a{net}_bridge [{net}_digital] [%vd({net} vss)] held_bridge")
@@ -173,6 +178,11 @@ ctrim2 trim2 0 1p
 ctrim3 trim3 0 1p
 ctrim4 trim4 0 1p
 """
+
+
+def cell_text(cell):
+    """The netlist of one level above the leaf blocks, for a bench that changes a copy of it."""
+    return (ROOT / "cells" / f"{cell}.spice").read_text()
 
 
 def ac_drive():

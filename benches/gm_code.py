@@ -1,4 +1,6 @@
 #!/usr/bin/env python3
+import os
+
 import numpy as np
 
 from croleap_bench import Run, TRIM_BITS
@@ -6,6 +8,9 @@ from croleap_meas.errors import MeasurementError
 
 NOMINAL_GM = 40e-6
 STEP = 5e-3  # differential input step for the .dc Gm
+
+# The trim holds Gm/C, so the Gm that a corner must reach scales with its MIM density (fF/um2).
+MIM_DENSITY = {"typ": 2.00, "high": 2.231, "low": 1.778}
 
 
 def main():
@@ -69,8 +74,17 @@ end
         raise MeasurementError("Gm is not monotonic in the code")
     steps = np.diff(gm) / gm[:-1] * 100
     nominal = int(np.argmin(np.abs(gm - NOMINAL_GM)))
-    np.savetxt(run.folder / "gm_code.csv", np.column_stack([np.arange(32), gm * 1e6, data[:, 2]]),
-               delimiter=",", header="code,gm_us,vtune_v", comments="", fmt=["%d", "%.4f", "%.5f"])
+
+    # target of this corner, as a fractional code between the two Gm values that straddle it
+    cap = os.environ.get("SIGNOFF_CAP", "typ")
+    if cap not in MIM_DENSITY:
+        raise MeasurementError(f"unknown cap corner {cap}")
+    target = NOMINAL_GM * MIM_DENSITY[cap] / MIM_DENSITY["typ"]
+    code_target = float(np.interp(np.log(target), np.log(gm), np.arange(32), left=-1, right=32))
+
+    step_column = np.append(steps, np.nan)
+    np.savetxt(run.folder / "gm_code.csv", np.column_stack([np.arange(32), gm * 1e6, data[:, 2], step_column]),
+               delimiter=",", header="code,gm_us,vtune_v,step_pct", comments="", fmt=["%d", "%.4f", "%.5f", "%.3f"])
     print(f"gm_code0_us = {gm[0] * 1e6:.3f}")
     print(f"gm_code31_us = {gm[-1] * 1e6:.3f}")
     print(f"gm_code0_ratio = {gm[0] / NOMINAL_GM:.4f}")
@@ -78,6 +92,10 @@ end
     print(f"code_nominal = {nominal}")
     print(f"largest_step_pct = {steps.max():.3f}")
     print(f"smallest_step_pct = {steps.min():.3f}")
+    print(f"target_gm_us = {target * 1e6:.3f}")
+    print(f"code_target = {code_target:.2f}")
+    print(f"margin_below_pct = {(1 - gm[0] / target) * 100:.2f}")
+    print(f"margin_above_pct = {(gm[-1] / target - 1) * 100:.2f}")
 
 
 if __name__ == "__main__":

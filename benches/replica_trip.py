@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 import argparse
-import re
 
 import numpy as np
 
-from croleap_bench import CLOCK_PERIOD, ROOT, Run
+from croleap_bench import CLOCK_PERIOD, Run
 from croleap_meas.errors import MeasurementError
 from croleap_meas.spice import figure, read_table
 from croleap_meas.trip import samples_at, window_mean, zero_crossing
@@ -16,15 +15,6 @@ FREEZE_DELAY = 50e-9  # into D
 VTUNE_SOURCE = 10e3  # about 1/gm of the DAC's tuning diode
 VTUNE_EDGE = 10e-9
 GM_DRIVE = 2e-3  # differential, each way from zero
-
-
-def replica_capacitor():
-    """The crep parameter that croleap_core gives its replica."""
-    text = (ROOT / "cells" / "croleap_core.spice").read_text()
-    match = re.search(r"^Xrep\b.*\breplica\s+crep=(\S+)", text, re.M | re.I)
-    if not match:
-        raise MeasurementError("croleap_core.spice has no replica instance with a crep value")
-    return match.group(1)
 
 
 def pwl(initial, changes):
@@ -92,7 +82,7 @@ Xbchop chop_logic 0 0 vdd vdd chop sky130_fd_sc_hd__buf_2
 Xbcmpclk 0 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
 
 * DUT
-Xrep vinp vinn vthp vthn pre intg chop vtune vref vbn vbp repp repn vdd 0 replica crep={replica_capacitor()}
+Xrep vinp vinn vthp vthn pre intg chop vtune vref vbn vbp repp repn vdd 0 replica
 
 * COMPARATOR LOAD
 Xcmp repp repn vthp vthn cmp_clk cmp_p cmp_n vdd 0 strongarm

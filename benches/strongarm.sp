@@ -1,6 +1,7 @@
 strongarm trip point, delay, kickback and input capacitance in the trim loop timing
 
 .param vcm=0.9
+.param cmshift=0
 .param vstart=0.192
 .param vstop=0.208
 .param ndec=160
@@ -13,9 +14,16 @@ strongarm trip point, delay, kickback and input capacitance in the trim loop tim
 .param tend={tfirst + ndec*tcycle}
 
 * SUPPLIES
-* Clock, switch and load cells get their own source, so idd is the comparator alone.
+* Clock, switch, bias and load cells get their own source, so idd is the comparator alone.
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
+
+* BIAS
+* The diodes of the bias block, each fed 10 uA.
+ibn vddd vbn 10u
+xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+ibp vbp 0 10u
+xbp vbp vbp vddd vddd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * CLOCK
 * Rises tsettle after the freeze and stays high for 500 ns, through a kit buffer.
@@ -31,21 +39,22 @@ xclkbuf clk_a 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
 * source is set that much higher, and the trip is taken from the plates.
 vsawp rampp slowp pulse({-slope*tramp/2} {slope*100n/2} {tfirst} {tramp + 100n} 150n 700n {tcycle})
 vsawn rampn slown pulse({slope*tramp/2} {-slope*100n/2} {tfirst} {tramp + 100n} 150n 700n {tcycle})
-vslowp slowp 0 pwl(0 {vcm + (vstart + vlag)/2} {tfirst + tramp} {vcm + (vstart + vlag)/2} {tend} {vcm + (vstop + vlag)/2})
-vslown slown 0 pwl(0 {vcm - (vstart + vlag)/2} {tfirst + tramp} {vcm - (vstart + vlag)/2} {tend} {vcm - (vstop + vlag)/2})
+vslowp slowp 0 pwl(0 {vcm + cmshift + (vstart + vlag)/2} {tfirst + tramp} {vcm + cmshift + (vstart + vlag)/2} {tend} {vcm + cmshift + (vstop + vlag)/2})
+vslown slown 0 pwl(0 {vcm + cmshift - (vstart + vlag)/2} {tfirst + tramp} {vcm + cmshift - (vstart + vlag)/2} {tend} {vcm + cmshift - (vstop + vlag)/2})
 rsrcp rampp srcp 1k
 rsrcn rampn srcn 1k
 
 * FREEZE SWITCHES
 * Kit transmission gates open at the freeze and close again 850 ns later, after
 * the read and a hold check with clk low. While open, only the MIM pair and
-* the comparator gates hold the plates.
+* the comparator gates hold the plates. The gates are lvt because standard
+* devices at ss, 1.62 V and -20 C leave both halves off near 0.9 V.
 vfreeze frz 0 pulse(0 {vdd} {tfirst + tramp} 1n 1n 849n {tcycle})
 vtrack trk 0 pulse({vdd} 0 {tfirst + tramp} 1n 1n 849n {tcycle})
-xtgpn inp trk srcp 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtgpp inp frz srcp vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtgnn inn trk srcn 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtgnp inn frz srcn vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtgpn inp trk srcp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtgpp inp frz srcp vddd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtgnn inn trk srcn 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtgnp inn frz srcn vddd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * REPLICA CAPACITOR
 xcrep inp inn sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -58,7 +67,7 @@ rmid refp refn 4.5k
 rbot refn 0 18k
 
 * DEVICE UNDER TEST
-xdut inp inn refp refn clk outp outn vdda 0 strongarm
+xdut inp inn refp refn clk outp outn vbn vbp vdda 0 strongarm
 
 * OUTPUT LOADS
 xloadp outp 0 0 vddd vddd loadp sky130_fd_sc_hd__buf_2
@@ -70,7 +79,7 @@ xloadn outn 0 0 vddd vddd loadn sky130_fd_sc_hd__buf_2
 vddac vddac 0 {vdd}
 vacp acp 0 dc {vcm + 0.1} ac 0.5
 vacn acn 0 dc {vcm - 0.1} ac 0.5 180
-xdutac acp acn refp refn 0 acoutp acoutn vddac 0 strongarm
+xdutac acp acn refp refn 0 acoutp acoutn vbn vbp vddac 0 strongarm
 
 * SETTINGS FOR THE CONTROL BLOCK
 * The control language cannot read .param values, so they ride on dummy sources.

@@ -5,6 +5,7 @@ import numpy as np
 
 from croleap_bench import CODE_FROM_PINS, CLOCK_PERIOD, HELD_STATE, LOGIC_ALIVE, Run, ac_drive, check_logic_alive, held_logic, stimulus
 from croleap_meas.errors import MeasurementError
+from croleap_meas.ladder import fit_ladder
 from croleap_meas.response import attenuation, cutoff, magnitude_db, worst_from_zero
 from croleap_meas.spice import complex_column, figure, read_table
 
@@ -52,19 +53,21 @@ set wr_vecnames
 {HELD_STATE}
 ac dec 40 10k 10meg
 let out = v(outp) - v(outn)
-wrdata {high} out
+let first = v(xdut.xcore.n1p) - v(xdut.xcore.n1n)
+wrdata {high} out first
 alter vrange dc = {run.vdd}
 ac dec 40 10k 10meg
 let out = v(outp) - v(outn)
-wrdata {low} out
+let first = v(xdut.xcore.n1p) - v(xdut.xcore.n1n)
+wrdata {low} out first
 .endc
 .end
 """
     found = run.simulate(name, deck)
     curves = {}
     for label, path in (("high", high), ("low", low)):
-        data = read_table(path, ["frequency", "out", "out"])
-        curves[label] = (data[:, 0], magnitude_db(complex_column(data, 1)))
+        data = read_table(path, ["frequency", "out", "out", "first", "first"])
+        curves[label] = (data[:, 0], complex_column(data, 1), complex_column(data, 3))
     return curves, figure(found, "offset_v"), figure(found, "vtune_v")
 
 
@@ -90,17 +93,21 @@ def main():
 
     check_same_draw(search_offset, offset, search_vtune, vtune)
 
-    frequency, level = curves["high"]
+    frequency, output, first = curves["high"]
+    level = magnitude_db(output)
     fc_high = cutoff(frequency, level)
     atten = attenuation(frequency, level, 3)
     gain_high = level[0]
-    frequency_low, level_low = curves["low"]
+    tau_1, tau_l, tau_3, _ = fit_ladder(frequency, first, output)
+    frequency_low, output_low, first_low = curves["low"]
+    level_low = magnitude_db(output_low)
     fc_low = cutoff(frequency_low, level_low)
     gain_low = level_low[0]
+    tau_1_low, tau_l_low, tau_3_low, _ = fit_ladder(frequency_low, first_low, output_low)
     dc_gain, _ = worst_from_zero([gain_high, gain_low])
 
     untrimmed, _, _ = response(run, UNTRIMMED_CODE, "untrimmed", arguments.input_cm_mv)
-    fc_untrimmed = cutoff(*untrimmed["high"])
+    fc_untrimmed = cutoff(untrimmed["high"][0], magnitude_db(untrimmed["high"][1]))
 
     print(f"code = {code}")
     print(f"code_at_rail = {int(code in (0, 31))}")
@@ -110,6 +117,10 @@ def main():
     print(f"atten_3fc_db = {atten:.3f}")
     print(f"fc_untrimmed_khz = {fc_untrimmed / 1e3:.3f}")
     print(f"offset_mv = {offset * 1e3:.4f}")
+    print(f"ladder_cl_c1 = {tau_l / tau_1:.4f}")
+    print(f"ladder_c3_c1 = {tau_3 / tau_1:.4f}")
+    print(f"ladder_cl_c1_low = {tau_l_low / tau_1_low:.4f}")
+    print(f"ladder_c3_c1_low = {tau_3_low / tau_1_low:.4f}")
 
 
 if __name__ == "__main__":

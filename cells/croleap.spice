@@ -4,7 +4,7 @@
 Xbias iref vref vbn vbp vs_rep vthp vinp vinn vthn vdd vss bias
 Xdac b0 b1 b2 b3 b4 vbp vs_rep vtune vdd vss trim_dac
 Xcore inp inn outp outn lo lo_b vtune vref vbn vbp vinp vinn vthp vthn pre intg chop repp repn vdd vss croleap_core
-Xcmp repp repn vthp vthn cmp_clk cmp_p cmp_n vdd vss strongarm
+Xcmp repp repn vthp vthn cmp_clk cmp_p cmp_n vbn vbp vdd vss strongarm
 
 * LOGIC INPUTS
 Xbclk clk vss vss vdd vdd clk_logic sky130_fd_sc_hd__buf_2

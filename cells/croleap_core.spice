@@ -2,23 +2,31 @@
 
 * LEAPFROG LADDER
 * shunt C1 (N1), series L2 as the gyrator node NL, shunt C3 (N3 = output).
-* A minus sign is a crossed input pair.
-Xgin inp inn n1p n1n vtune vref vbn vbp vdd vss gm_cell_x2
-Xgt1 n1n n1p n1p n1n vtune vref vbn vbp vdd vss gm_cell
-Xgl1 nln nlp n1p n1n vtune vref vbn vbp vdd vss gm_cell
-Xgl2 n1p n1n nlp nln vtune vref vbn vbp vdd vss gm_cell
-Xgl3 outn outp nlp nln vtune vref vbn vbp vdd vss gm_cell
-Xgl4 nlp nln outp outn vtune vref vbn vbp vdd vss gm_cell
-Xgt3 outn outp outp outn vtune vref vbn vbp vdd vss gm_cell
+* A minus sign is a crossed input pair. gin is two unit pairs side by side.
+Xgin1 inp inn n1p n1n vtune vcm1 vbn vbp vdd vss gm_pair
+Xgin2 inp inn n1p n1n vtune vcm1 vbn vbp vdd vss gm_pair
+Xgt1 n1n n1p n1p n1n vtune vcm1 vbn vbp vdd vss gm_pair
+Xgl1 nln nlp n1p n1n vtune vcm1 vbn vbp vdd vss gm_pair
+Xgl2 n1p n1n nlp nln vtune vcml vbn vbp vdd vss gm_pair
+Xgl3 outn outp nlp nln vtune vcml vbn vbp vdd vss gm_pair
+Xgl4 nlp nln outp outn vtune vcm3 vbn vbp vdd vss gm_pair
+Xgt3 outn outp outp outn vtune vcm3 vbn vbp vdd vss gm_pair
+
+* NODE COMMON-MODE LOOPS
+* One amplifier a node drives every load on it, so the loads share the node's current.
+* Separate amplifiers let a millivolt of set-point difference push one load off.
+Xcm1 n1p n1n vref vcm1 vbn vdd vss cmfb_amp
+Xcml nlp nln vref vcml vbn vdd vss cmfb_amp
+Xcm3 outp outn vref vcm3 vbn vdd vss cmfb_amp
 
 * NODE CAPACITORS
-* drawn values leave room for each node's own cell, wire and load parasitics
-Xc1 n1p n1n lo lo_b vref vdd vss cap_bank main=32.5 cm=16 bank=38.2 bankcm=16
-Xcl nlp nln lo lo_b vref vdd vss cap_bank main=53.4 cm=16 bank=55.6 bankcm=16
-Xc3 outp outn lo lo_b vref vdd vss cap_bank main=34.8 cm=16 bank=38.2 bankcm=16
+* unit counts leave room for each node's own cells, wires and load
+Xc1 n1p n1n lo lo_b vref vdd vss cap_bank_n1
+Xcl nlp nln lo lo_b vref vdd vss cap_bank_nl
+Xc3 outp outn lo lo_b vref vdd vss cap_bank_n3
 
 * TRIM REPLICA
-Xrep vinp vinn vthp vthn pre intg chop vtune vref vbn vbp repp repn vdd vss replica crep=33.7
+Xrep vinp vinn vthp vthn pre intg chop vtune vref vbn vbp repp repn vdd vss replica
 
 * WIRE ESTIMATES
 cw_n1p n1p vss 20f
@@ -28,4 +36,7 @@ cw_nln nln vss 20f
 cw_outp outp vss 20f
 cw_outn outn vss 20f
 cw_vtune vtune vss 50f
+cw_vcm1 vcm1 vss 10f
+cw_vcml vcml vss 5f
+cw_vcm3 vcm3 vss 5f
 .ends croleap_core

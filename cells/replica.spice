@@ -1,12 +1,14 @@
-.subckt replica vinp vinn vthp vthn pre intg chop vtune vref vbn vbp outp outn vdd vss crep=34.0
+.subckt replica vinp vinn vthp vthn pre intg chop vtune vref vbn vbp outp outn vdd vss
 
 * REPLICA TRANSCONDUCTOR
-Xgm rin_p rin_n rout_p rout_n vtune vref vbn vbp vdd vss gm_cell
+* the unit pair with a common-mode loop of its own
+Xgm rin_p rin_n rout_p rout_n vtune vcm_rep vbn vbp vdd vss gm_pair
+* One pair alone would give this loop twice a filter node's bandwidth, past the mirror pole,
+* so its amplifier runs at a quarter of the tail current.
+Xcm rout_p rout_n vref vcm_rep vbn vdd vss cmfb_amp tail=16
 
 * REPLICA CAPACITOR
-* antiparallel halves so both plates see the same bottom-plate load
-XCa outp outn sky130_fd_pr__cap_mim_m3_1 w={crep} l={crep}
-XCb outn outp sky130_fd_pr__cap_mim_m3_1 w={crep} l={crep}
+Xcrep outp outn crep_array
 
 * PHASE DECODE
 * phi_a: integrate, straight; phi_b: integrate, chopped; short: replica idle.
@@ -110,4 +112,5 @@ cw_rout_p rout_p vss 5f
 cw_rout_n rout_n vss 5f
 cw_rin_p rin_p vss 5f
 cw_rin_n rin_n vss 5f
+cw_vcm_rep vcm_rep vss 2f
 .ends replica

@@ -1,20 +1,27 @@
-.subckt strongarm inp inn refp refn clk outp outn vdd vss
+.subckt strongarm inp inn refp refn clk outp outn vbn vbp vdd vss
 
 * PREAMPLIFIER
-* Input pair and crossed threshold pair share one source node, so the trip
-* point sits where each input gate matches its threshold gate, whatever the
-* tail current. The input devices are kept to 52 um2 each so the floating
-* replica plates see about 0.14 pF differential.
-xina qa inp ptail vss sky130_fd_pr__nfet_01v8 w=4 l=13 ad=1.16 as=1.16 pd=8.58 ps=8.58  ;* long L for overdrive at 0.2 V imbalance
-xinb qb inn ptail vss sky130_fd_pr__nfet_01v8 w=4 l=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtha qa refn ptail vss sky130_fd_pr__nfet_01v8 w=4 l=13 ad=1.16 as=1.16 pd=8.58 ps=8.58  ;* identical to the input pair for equal gm
-xthb qb refp ptail vss sky130_fd_pr__nfet_01v8 w=4 l=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xptail ptail pbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  ;* ten times the diode, near triode at 0.1 V
-xpdiode pbias pbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrbias vdd ncas vss sky130_fd_pr__res_high_po_0p35 l=800  ;* about 0.75 uA at 1.8 V
-xrcas ncas pbias vss sky130_fd_pr__res_high_po_0p35 l=800  ;* puts ncas about 0.6 V above the diode
-xrloada vdd pa vss sky130_fd_pr__res_high_po_0p35 l=170  ;* 170k, 0.7 V drop, settled well inside the 250 ns before clk
-xrloadb vdd pb vss sky130_fd_pr__res_high_po_0p35 l=170
+* Each plate is compared with its own tap (inp with refp, inn with refn) by a
+* pair with its own tail, so both pairs sit at zero differential at the trip
+* and the plates' common mode cancels between them. Drains cross-couple so
+* that qa carries inp and refn, as before.
+xpa1 qa inp sa1 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=5 ad=13.92 as=13.92 pd=96.58 ps=96.58  ;* lvt for tail headroom at ss 1.62 V, 240 um2 for matching
+xpa2 qb refp sa2 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpb1 qb inn sb1 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpb2 qa refn sb2 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xra1 sa1 ta vss sky130_fd_pr__res_high_po_0p69 l=100  ;* about 50k, 0.1 V across a pair at balance
+xra2 sa2 ta vss sky130_fd_pr__res_high_po_0p69 l=100
+xrb1 sb1 tb vss sky130_fd_pr__res_high_po_0p69 l=100
+xrb2 sb2 tb vss sky130_fd_pr__res_high_po_0p69 l=100
+xta ta vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58  ;* about 2.3 uA from vbn, long for output resistance
+xtb tb vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrloada vdd pa vss sky130_fd_pr__res_high_po_0p69 l=500  ;* 0.6 V drop, gain about 3 over the degenerated pairs
+xrloadb vdd pb vss sky130_fd_pr__res_high_po_0p69 l=500
+
+* CASCODE BIAS
+xcsrc ncas vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ;* 0.5 uA from vbp
+xcd1 ncas ncas nmid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ;* long, so qa stays 0.2 V above the lvt sources at ff and 85 C
+xcd2 nmid nmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CASCODES
 * The latch pulls pa and pb down by about 0.4 V when clk rises. The cascodes
@@ -25,7 +32,7 @@ xcasb pb ncas qb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 p
 
 * LATCH INPUT PAIR
 * pb drives the dp side, so outp rises when inp wins.
-xlia dp pb tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ;* 16 um2, its offset divided by the preamplifier gain of about 2.5
+xlia dp pb tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ;* 16 um2, its offset divided by the preamplifier gain of about 3
 xlib dn pa tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * TAIL
@@ -69,8 +76,13 @@ cw_pb pb vss 5f
 cw_qa qa vss 2f
 cw_qb qb vss 2f
 cw_ncas ncas vss 2f
-cw_ptail ptail vss 3f
-cw_pbias pbias vss 2f
+cw_nmid nmid vss 1f
+cw_sa1 sa1 vss 2f
+cw_sa2 sa2 vss 2f
+cw_sb1 sb1 vss 2f
+cw_sb2 sb2 vss 2f
+cw_ta ta vss 3f
+cw_tb tb vss 3f
 cw_tail tail vss 3f
 cw_dp dp vss 2f
 cw_dn dn vss 2f

@@ -1,79 +1,372 @@
 .subckt trim_dac b0 b1 b2 b3 b4 vbp vs_rep vtune vdd vss
 
-* CURRENT SOURCES
-* Every branch is repeated from one unit (W=2.2 L=4.5, 0.55 uA from vbp at tt), so the steps keep
-* their ratios at every corner. Narrow single devices do not scale with W (W=0.45 L=1 gives 1.16 uA),
-* so binary-weighted widths would not be monotonic.
-* 4.95 uA offset and a 0.55 uA step span ff -20 C cap low (code 0) to ss 85 C cap high (code 31).
-XMs0 d0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMs1_1 d1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMs1_2 d1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMs2_1 d2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMs2_2 d2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMs2_3 d2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMs2_4 d2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMs3_1 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMs3_2 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMs3_3 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMs3_4 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMs3_5 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMs3_6 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMs3_7 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMs3_8 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMs4_1 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMs4_2 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMs4_3 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMs4_4 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMs4_5 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMs4_6 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMs4_7 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMs4_8 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMs4_9 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMs4_10 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMs4_11 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMs4_12 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMs4_13 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMs4_14 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMs4_15 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMs4_16 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMsoff_1 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98   $ 9 units, 4.95 uA
-XMsoff_2 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMsoff_3 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMsoff_4 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMsoff_5 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMsoff_6 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMsoff_7 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMsoff_8 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMsoff_9 doff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* CURRENT UNITS
+* Every branch repeats one unit, 0.13 uA from vbp. At W = 1.5 the narrow-width excess moves it by
+* under 1% over corners, where W = 1 moves it by 5%, so the offset and the segments keep their ratio.
+* b4 and b3 pick the segment, and b2..b0 add 4, 2 and 1 of its steps. The steps grow as 2, 3, 4 and 6
+* units, so each is about 2.3% of Gm. Segments below the chosen one run in full, their bit
+* branches plus a completing branch of one step.
 
-* BIT SWITCHES
-* the offset branch has a switch held on, so every branch drops the same voltage
-XMw0 vtune b0_b d0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMw1 vtune b1_b d1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMw2 vtune b2_b d2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMw3 vtune b3_b d3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMw4 vtune b4_b d4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMwoff vtune vss doff vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* offset, 40 units
+XMuoff_1 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_2 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_3 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_4 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_5 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_6 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_7 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_8 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_9 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_10 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_11 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_12 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_13 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_14 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_15 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_16 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_17 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_18 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_19 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_20 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_21 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_22 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_23 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_24 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_25 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_26 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_27 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_28 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_29 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_30 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_31 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_32 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_33 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_34 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_35 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_36 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_37 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_38 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_39 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff_40 off vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* BIT INVERTERS
-XMi0p b0_b b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMi0n b0_b b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMi1p b1_b b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMi1n b1_b b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMi2p b2_b b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMi2n b2_b b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMi3p b3_b b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMi3n b3_b b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMi4p b4_b b4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMi4n b4_b b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* segment 0, steps of 2 units
+XMus0b0_1 s0b0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus0b0_2 s0b0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus0b1_1 s0b1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus0b1_2 s0b1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus0b1_3 s0b1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus0b1_4 s0b1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus0b2_1 s0b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus0b2_2 s0b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus0b2_3 s0b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus0b2_4 s0b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus0b2_5 s0b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus0b2_6 s0b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus0b2_7 s0b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus0b2_8 s0b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* segment 0 completion
+XMus0x_1 s0x vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus0x_2 s0x vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* segment 1, steps of 3 units
+XMus1b0_1 s1b0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus1b0_2 s1b0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus1b0_3 s1b0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus1b1_1 s1b1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus1b1_2 s1b1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus1b1_3 s1b1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus1b1_4 s1b1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus1b1_5 s1b1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus1b1_6 s1b1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus1b2_1 s1b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus1b2_2 s1b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus1b2_3 s1b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus1b2_4 s1b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus1b2_5 s1b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus1b2_6 s1b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus1b2_7 s1b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus1b2_8 s1b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus1b2_9 s1b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus1b2_10 s1b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus1b2_11 s1b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus1b2_12 s1b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* segment 1 completion
+XMus1x_1 s1x vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus1x_2 s1x vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus1x_3 s1x vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* segment 2, steps of 4 units
+XMus2b0_1 s2b0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus2b0_2 s2b0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus2b0_3 s2b0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus2b0_4 s2b0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus2b1_1 s2b1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus2b1_2 s2b1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus2b1_3 s2b1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus2b1_4 s2b1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus2b1_5 s2b1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus2b1_6 s2b1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus2b1_7 s2b1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus2b1_8 s2b1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus2b2_1 s2b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus2b2_2 s2b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus2b2_3 s2b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus2b2_4 s2b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus2b2_5 s2b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus2b2_6 s2b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus2b2_7 s2b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus2b2_8 s2b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus2b2_9 s2b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus2b2_10 s2b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus2b2_11 s2b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus2b2_12 s2b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus2b2_13 s2b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus2b2_14 s2b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus2b2_15 s2b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus2b2_16 s2b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* segment 2 completion
+XMus2x_1 s2x vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus2x_2 s2x vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus2x_3 s2x vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus2x_4 s2x vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* segment 3, steps of 6 units
+XMus3b0_1 s3b0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b0_2 s3b0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b0_3 s3b0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b0_4 s3b0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b0_5 s3b0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b0_6 s3b0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b1_1 s3b1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b1_2 s3b1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b1_3 s3b1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b1_4 s3b1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b1_5 s3b1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b1_6 s3b1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b1_7 s3b1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b1_8 s3b1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b1_9 s3b1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b1_10 s3b1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b1_11 s3b1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b1_12 s3b1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b2_1 s3b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b2_2 s3b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b2_3 s3b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b2_4 s3b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b2_5 s3b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b2_6 s3b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b2_7 s3b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b2_8 s3b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b2_9 s3b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b2_10 s3b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b2_11 s3b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b2_12 s3b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b2_13 s3b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b2_14 s3b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b2_15 s3b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b2_16 s3b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b2_17 s3b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b2_18 s3b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b2_19 s3b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b2_20 s3b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b2_21 s3b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b2_22 s3b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b2_23 s3b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b2_24 s3b2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=13.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* BRANCH SWITCHES
+* An unused branch is steered into the dump diode rather than left open. An open unit falls into
+* triode, and the charge its channel takes back when it reconnects kicked vbp by 60 mV.
+* The offset switch is held on, so every branch drops the same voltage.
+XMwoff vtune vss off vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMws0b0 vtune s0b0_off s0b0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMds0b0 dump s0b0_on s0b0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMws0b1 vtune s0b1_off s0b1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMds0b1 dump s0b1_on s0b1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMws0b2 vtune s0b2_off s0b2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMds0b2 dump s0b2_on s0b2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMws0x vtune eq0 s0x vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMds0x dump gt0 s0x vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMws1b0 vtune s1b0_off s1b0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMds1b0 dump s1b0_on s1b0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMws1b1 vtune s1b1_off s1b1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMds1b1 dump s1b1_on s1b1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMws1b2 vtune s1b2_off s1b2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMds1b2 dump s1b2_on s1b2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMws1x vtune b4_b s1x vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMds1x dump b4 s1x vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMws2b0 vtune s2b0_off s2b0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMds2b0 dump s2b0_on s2b0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMws2b1 vtune s2b1_off s2b1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMds2b1 dump s2b1_on s2b1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMws2b2 vtune s2b2_off s2b2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMds2b2 dump s2b2_on s2b2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMws2x vtune gt2_b s2x vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMds2x dump gt2 s2x vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMws3b0 vtune s3b0_off s3b0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMds3b0 dump s3b0_on s3b0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMws3b1 vtune s3b1_off s3b1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMds3b1 dump s3b1_on s3b1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMws3b2 vtune s3b2_off s3b2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMds3b2 dump s3b2_on s3b2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* SEGMENT DECODE
+* eqK is high in segment K, gtK above it
+XMi3p b3_b b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMi3n b3_b b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMi4p b4_b b4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMi4n b4_b b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMeq0pa eq0_m b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMeq0pb eq0 b4 eq0_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMeq0na eq0 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMeq0nb eq0 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMgt0p gt0 eq0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMgt0n gt0 eq0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMeq1pa eq1_m b3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMeq1pb eq1 b4 eq1_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMeq1na eq1 b3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMeq1nb eq1 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMeq2pa eq2_m b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMeq2pb eq2 b4_b eq2_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMeq2na eq2 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMeq2nb eq2 b4_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMgt2npa gt2_b b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMgt2npb gt2_b b4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMgt2nna gt2_b b3 gt2n_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMgt2nnb gt2n_m b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMgt2p gt2 gt2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMgt2n gt2 gt2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* BRANCH GATES
+* A bit branch of segment K is on when its bit is set inside segment K, and whole above it.
+* Its _off net drives the vtune switch and the inverse _on net the dump switch.
+XMa00pa a00_m eq0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMa00pb a00_m b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMa00pc s0b0_off gt0 a00_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMa00na s0b0_off eq0 a00_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa00nb a00_s b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa00nc s0b0_off gt0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMo00p s0b0_on s0b0_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMo00n s0b0_on s0b0_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa01pa a01_m eq0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMa01pb a01_m b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMa01pc s0b1_off gt0 a01_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMa01na s0b1_off eq0 a01_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa01nb a01_s b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa01nc s0b1_off gt0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMo01p s0b1_on s0b1_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMo01n s0b1_on s0b1_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa02pa a02_m eq0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMa02pb a02_m b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMa02pc s0b2_off gt0 a02_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMa02na s0b2_off eq0 a02_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa02nb a02_s b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa02nc s0b2_off gt0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMo02p s0b2_on s0b2_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMo02n s0b2_on s0b2_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa10pa a10_m eq1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMa10pb a10_m b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMa10pc s1b0_off b4 a10_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMa10na s1b0_off eq1 a10_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa10nb a10_s b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa10nc s1b0_off b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMo10p s1b0_on s1b0_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMo10n s1b0_on s1b0_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa11pa a11_m eq1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMa11pb a11_m b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMa11pc s1b1_off b4 a11_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMa11na s1b1_off eq1 a11_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa11nb a11_s b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa11nc s1b1_off b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMo11p s1b1_on s1b1_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMo11n s1b1_on s1b1_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa12pa a12_m eq1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMa12pb a12_m b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMa12pc s1b2_off b4 a12_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMa12na s1b2_off eq1 a12_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa12nb a12_s b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa12nc s1b2_off b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMo12p s1b2_on s1b2_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMo12n s1b2_on s1b2_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa20pa a20_m eq2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMa20pb a20_m b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMa20pc s2b0_off gt2 a20_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMa20na s2b0_off eq2 a20_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa20nb a20_s b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa20nc s2b0_off gt2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMo20p s2b0_on s2b0_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMo20n s2b0_on s2b0_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa21pa a21_m eq2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMa21pb a21_m b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMa21pc s2b1_off gt2 a21_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMa21na s2b1_off eq2 a21_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa21nb a21_s b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa21nc s2b1_off gt2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMo21p s2b1_on s2b1_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMo21n s2b1_on s2b1_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa22pa a22_m eq2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMa22pb a22_m b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMa22pc s2b2_off gt2 a22_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMa22na s2b2_off eq2 a22_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa22nb a22_s b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa22nc s2b2_off gt2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMo22p s2b2_on s2b2_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMo22n s2b2_on s2b2_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa30pa s3b0_off gt2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMa30pb s3b0_off b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMa30na s3b0_off gt2 a30_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa30nb a30_m b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMo30p s3b0_on s3b0_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMo30n s3b0_on s3b0_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa31pa s3b1_off gt2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMa31pb s3b1_off b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMa31na s3b1_off gt2 a31_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa31nb a31_m b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMo31p s3b1_on s3b1_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMo31n s3b1_on s3b1_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa32pa s3b2_off gt2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMa32pb s3b2_off b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMa32na s3b2_off gt2 a32_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMa32nb a32_m b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMo32p s3b2_on s3b2_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMo32n s3b2_on s3b2_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * TUNING DIODE
 * same L as the degeneration device, source on the cells' source replica, so vtune - vs tracks Vgs(I_DAC)
 XMdio vtune vtune vs_rep vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* DUMP DIODE
+* a copy of the tuning diode, so a steered branch keeps its drain near vtune
+XMdump dump dump vs_rep vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 * WIRE ESTIMATES
 cw_vtune vtune vss 20f
-cw_d4 d4 vss 5f
-cw_d3 d3 vss 3f
-cw_doff doff vss 3f
+cw_dump dump vss 20f
+cw_off off vss 7f
+cw_s0b0 s0b0 vss 1f
+cw_s0b1 s0b1 vss 1f
+cw_s0b2 s0b2 vss 1f
+cw_s0x s0x vss 1f
+cw_s1b0 s1b0 vss 1f
+cw_s1b1 s1b1 vss 1f
+cw_s1b2 s1b2 vss 2f
+cw_s1x s1x vss 1f
+cw_s2b0 s2b0 vss 1f
+cw_s2b1 s2b1 vss 1f
+cw_s2b2 s2b2 vss 3f
+cw_s2x s2x vss 1f
+cw_s3b0 s3b0 vss 1f
+cw_s3b1 s3b1 vss 2f
+cw_s3b2 s3b2 vss 4f
+cw_b3_b b3_b vss 1f
+cw_b4_b b4_b vss 1f
+cw_eq0 eq0 vss 1f
+cw_gt0 gt0 vss 1f
+cw_eq1 eq1 vss 1f
+cw_eq2 eq2 vss 1f
+cw_gt2_b gt2_b vss 1f
+cw_gt2 gt2 vss 1f
 .ends trim_dac
