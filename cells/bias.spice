@@ -26,31 +26,19 @@ XRshunt rep_d shunt_g vss sky130_fd_pr__res_high_po_0p69 l=2
 XCrep rep_d vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * REFERENCE STRING
-* XMstrsink sets the one current of all eight units. The amplifier holds the midpoint on VREF by
-* driving the source at the top, so the VREF pin sees gates only and the tap ratio is the
-* resistor ratio. The loop drives the top rather than the bottom because an nfet pair at 0.9 V
-* keeps its tail in saturation at 1.62 V and -20 C, where a pfet pair would not.
-XMstrsink vthn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 10 uA, a copy of the vbn diode
+* The midpoint sits on the VREF pin, so the input taps keep VREF's own common mode. A loop that
+* held the midpoint on VREF gave the replica input its offset (1 mV sigma, 0.4% of Gm a mV).
+* The difference of source and sink flows into the pin and moves only the threshold taps' common mode.
+XMstrsrc vthp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XR1 vthp t1 vss sky130_fd_pr__res_high_po_2p85 l=20.7
 XR2 t1 t2 vss sky130_fd_pr__res_high_po_2p85 l=20.7
 XR3 t2 vinp vss sky130_fd_pr__res_high_po_2p85 l=20.7
-XR4 vinp mid vss sky130_fd_pr__res_high_po_2p85 l=20.7
-XR5 mid vinn vss sky130_fd_pr__res_high_po_2p85 l=20.7
+XR4 vinp vref vss sky130_fd_pr__res_high_po_2p85 l=20.7
+XR5 vref vinn vss sky130_fd_pr__res_high_po_2p85 l=20.7
 XR6 vinn t3 vss sky130_fd_pr__res_high_po_2p85 l=20.7
 XR7 t3 t4 vss sky130_fd_pr__res_high_po_2p85 l=20.7
 XR8 t4 vthn vss sky130_fd_pr__res_high_po_2p85 l=20.7
-XMstrsrc vthp str_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ eight loads at 10 uA, so the amplifier balances at zero offset
-
-* STRING AMPLIFIER
-XMsa sa_d mid sa_s vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ 128 um2, as the tap common mode takes its offset
-XMsb str_g vref sa_s vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMstail sa_s vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2.5 uA, low enough that the loop crosses near 1 MHz
-XMsla sa_d sa_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ lvt, as a pfet_01v8 diode needs 1.2 V at ss -20 C and leaves the pair no drain voltage
-XMslb str_g sa_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ long and narrow, so its offset counts less than the pair's
-* Miller capacitor across the source, so the amplifier output is the dominant pole. Its series
-* resistor, above 1/gm of XMstrsrc, moves the right-half-plane zero to the left.
-XCstr str_z str_g sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XRstr vthp str_z vss sky130_fd_pr__res_high_po_0p69 l=20
+XMstrsink vthn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * WIRE ESTIMATES
 cw_vbn vbn vss 20f
@@ -58,9 +46,4 @@ cw_vbp vbp vss 20f
 cw_vs_rep vs_rep vss 10f
 cw_rep_d rep_d vss 2f
 cw_shunt_g shunt_g vss 1f
-cw_mid mid vss 2f
-cw_str_g str_g vss 3f
-cw_str_z str_z vss 2f
-cw_sa_d sa_d vss 1f
-cw_sa_s sa_s vss 1f
 .ends bias
