@@ -85,7 +85,7 @@ Xbcmpclk 0 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
 Xrep vinp vinn vthp vthn pre intg chop vtune vref vbn vbp repp repn vdd 0 replica
 
 * COMPARATOR LOAD
-Xcmp repp repn vthp vthn cmp_clk cmp_p cmp_n vdd 0 strongarm
+Xcmp repp repn vthp vthn cmp_clk cmp_p cmp_n vbn vbp vdd 0 strongarm
 Xbcmp cmp_p 0 0 vdd vdd cmp_logic sky130_fd_sc_hd__buf_2
 
 * TOP-LEVEL WIRE ESTIMATES
