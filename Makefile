@@ -54,14 +54,9 @@ gm-code-plot: build
 	$(PYTHON) doc/plot_gm_code.py build/review doc/gm_code.png
 
 # LAYOUT
-# build/lvs holds the schematics without their wire estimates, which LVS refuses as ideal elements
-LVS_CELLS := croleap_core gm_pair cmfb_amp replica cap_bank_n1 cap_bank_nl cap_bank_n3 crep_array
-
 .PHONY: layout
-# signoff/croleap_core.toml reads both
 signoff: layout
 
 layout:
-	mkdir -p build/layout build/lvs
+	mkdir -p build/layout
 	$(PYTHON) layout/croleap_core.py
-	@for cell in $(LVS_CELLS); do grep -iv '^cw_' cells/$$cell.spice > build/lvs/$$cell.spice; done

@@ -13,6 +13,8 @@ from croleap_meas.spice import figure, figures  # noqa: E402
 
 # cells above the leaf blocks that signoff supplies, lowest first
 UPPER_LEVELS = ["gm_cell", "replica", "croleap_core", "trim_logic", "croleap"]
+# levels inside the drawn core, which the extracted netlist brings when a bench lists croleap_core
+DRAWN = ["replica", "croleap_core"]
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -42,6 +44,8 @@ class Run:
         self.corner = os.environ.get("SIGNOFF_CORNER", "?")
         self.seed = os.environ.get("SIGNOFF_SEED", "")
         (self.folder / ".spiceinit").write_text(SPICEINIT)
+        self.drawn = bool(re.search(r"^\s*\.subckt\s+croleap_core\b", pathlib.Path(self.netlist).read_text(), re.M | re.I))
+        print(f"core_extracted = {int(self.drawn)}")
 
     def includes(self, logic=True, replaced=None):
         """The kit, the leaf blocks and the levels above; replaced maps a level to the text that stands for it."""
@@ -49,6 +53,8 @@ class Run:
         lines = [f".include {self.header}", f".include {self.netlist}"]
         for cell in UPPER_LEVELS:
             if cell == "trim_logic" and not logic:
+                continue
+            if cell in DRAWN and self.drawn:
                 continue
             if cell in replaced:
                 lines.append(replaced[cell])

@@ -40,7 +40,7 @@ def bank(node, counts):
     lines += ["", "* LOW-RANGE BANK"]
     lines += units("Cba", "bank_p", "bank_n", counts["bank"]) + units("Cbb", "bank_n", "bank_p", counts["bank"])
     lines += units("Cbgp", "bank_p", "vss", counts["bankcm"]) + units("Cbgn", "bank_n", "vss", counts["bankcm"])
-    lines += [SWITCHES.rstrip(), "", "* WIRE ESTIMATES", "cw_p p vss 15f", "cw_n n vss 15f", "cw_bank_p bank_p vss 10f", "cw_bank_n bank_n vss 10f", f".ends cap_bank_{node}", ""]
+    lines += [SWITCHES.rstrip(), f".ends cap_bank_{node}", ""]
     return "\n".join(lines)
 
 

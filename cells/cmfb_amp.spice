@@ -15,9 +15,4 @@ xm6 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l={tail} ad=0.232 as=0.232 pd=2
 xm7 dx dx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 64 um2; larger puts the mirror pole inside the loop bandwidth
 xm8 vcmfb dx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* WIRE ESTIMATES
-cw_s1 s1 vss 2f
-cw_s2 s2 vss 2f
-cw_dx dx vss 2f
-cw_vcmfb vcmfb vss 4f
 .ends cmfb_amp

@@ -28,15 +28,4 @@ Xc3 outp outn lo lo_b vref vdd vss cap_bank_n3
 * TRIM REPLICA
 Xrep vinp vinn vthp vthn pre intg chop vtune vref vbn vbp repp repn vdd vss replica
 
-* WIRE ESTIMATES
-cw_n1p n1p vss 20f
-cw_n1n n1n vss 20f
-cw_nlp nlp vss 20f
-cw_nln nln vss 20f
-cw_outp outp vss 20f
-cw_outn outn vss 20f
-cw_vtune vtune vss 50f
-cw_vcm1 vcm1 vss 10f
-cw_vcml vcml vss 5f
-cw_vcm3 vcm3 vss 5f
 .ends croleap_core

@@ -36,16 +36,4 @@ xm14 outn vbp cn vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58
 xc1 outp vcmfb sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xc2 outn vcmfb sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* WIRE ESTIMATES
-cw_sp sp vss 3f
-cw_sn sn vss 3f
-cw_dp dp vss 2f
-cw_dn dn vss 2f
-cw_cp cp vss 2f
-cw_cn cn vss 2f
-cw_vcn vcn vss 2f
-cw_vx vx vss 1f
-cw_outp outp vss 15f
-cw_outn outn vss 15f
-cw_vcmfb vcmfb vss 4f
 .ends gm_pair

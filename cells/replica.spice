@@ -85,15 +85,16 @@ XMis2n rin_n short vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 XMis2p rin_n short_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * OUTPUT CHOPPER
-* minimum switches: they carry microamperes, and small channels inject little charge
-XMoa1n rout_p phi_a outp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMoa1p rout_p phi_a_b outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMoa2n rout_n phi_a outn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMoa2p rout_n phi_a_b outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMob1n rout_p phi_b outn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMob1p rout_p phi_b_b outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMob2n rout_n phi_b outp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMob2p rout_n phi_b_b outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* As wide as the precharge gates. Minimum switches put the effective integrating capacitance at
+* ss, 1.62 V, -20 C 27% above tt against the MIM's 11.5%; these bring it to 20%.
+XMoa1n rout_p phi_a outp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMoa1p rout_p phi_a_b outp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMoa2n rout_n phi_a outn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMoa2p rout_n phi_a_b outn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMob1n rout_p phi_b outn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMob1p rout_p phi_b_b outn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMob2n rout_n phi_b outp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMob2p rout_n phi_b_b outp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMosn rout_p short rout_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMosp rout_p short_b rout_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
@@ -105,12 +106,4 @@ XMpr1p outp pre_b vthn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.1
 XMpr2n outn pre vthp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpr2p outn pre_b vthp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* WIRE ESTIMATES
-cw_outp outp vss 15f
-cw_outn outn vss 15f
-cw_rout_p rout_p vss 5f
-cw_rout_n rout_n vss 5f
-cw_rin_p rin_p vss 5f
-cw_rin_n rin_n vss 5f
-cw_vcm_rep vcm_rep vss 2f
 .ends replica

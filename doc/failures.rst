@@ -73,22 +73,80 @@ vlnggen output name
 vlnggen takes its output name from a .v source and finds none among .sv files, so it writes a library called `.so`.
 The make rule runs it in a folder of its own and renames the result.
 
-Trimmed cutoff low at the corners (open)
-----------------------------------------
-
-With C_rep centred on the tt mismatch samples, the trimmed high-range cutoff is 955 kHz at slow and 961 kHz at fast, against 1010 kHz at tt (CI report of this landing).
-At fast and -20 C the search ends at code 2, where one DAC step is about 5.8%, and fc_low is 462.8 kHz, below its 475 kHz limit.
-The replica's effective integrating capacitance moves more than the MIM over corners (bench replica_trip, doc/runs.rst), which points at the replica chopper and its charge sharing rather than at the filter.
-The cause is not yet isolated, so there is no fix yet. The row stays in signoff/pending.
-
-DAC range at ss and 85 C (open)
--------------------------------
-
-At ss, 1.62 V, 85 C with the MIM high, code 31 gives 47.1 uS against a target near 44.6 uS, and the trim at slow and 85 C ends at code 31 (code_at_rail = 1).
-A wider step would cost quantisation error at the low codes, where the step is already 5.8%, so the DAC split is left for the corner closure.
-
 Library path lowercased
 -----------------------
 
 The first CI run from a clean clone in a folder with capitals failed every bench that runs the logic, because ngspice lowercases the string parameter that carries the d_cosim library path, and d_cosim could not open it.
 The command benches now copy the library beside their deck under a lowercase name and pass a relative path, and the start-up bench became a command bench for the same reason.
+
+Trimmed cutoff off at the corners
+---------------------------------
+
+With C_rep centred at tt, the first landing trimmed to 955 kHz at slow and 961 kHz at fast, and the trim fell from 1010 kHz to 972 kHz between 1.80 V and 1.98 V at tt.
+We found three causes.
+
+- The comparator's input pair and threshold pair shared one tail. With 400 mV between the plates the far device of each pair was off, so the trip compared one plate with one tap and took the plates' common mode at twice its value. Its resistor loads set an operating point that followed the supply and the res corner.
+  The preamplifier now compares each plate with its own tap in a degenerated pair with a tail of its own, so both pairs sit near zero differential at the trip and the common mode cancels (bench ``strongarm``: 0.04 to 0.22 mV of trip shift between 1.62 V and 1.98 V, 0.24 mV for 20 mV of plate common mode).
+- The output chopper used minimum switches. At ss, 1.62 V, -20 C the effective integrating capacitance of the replica (bench ``replica_trip``) was 27% above its tt value against the MIM's 11.5%. The chopper switches are now as wide as the precharge gates, which brings it to 20%.
+- The DAC ran out of range at ss and 85 C. See the segmented DAC below.
+
+The remaining 8% between the replica's effective capacitance and the MIM at ss, -20 C is not explained yet. It is inside the trim window on the schematic runs listed in the run log.
+
+Segmented DAC range
+-------------------
+
+The first segmented DAC (offset 40 units, steps of 2, 3, 4 and 6 units) kept every step under 2.7% of Gm but spanned only 1.75 from code 2 to code 29, and the trim at ss, 85 C ended at code 31 with fc_high at 956 kHz.
+The offset and steps are now 63, 4, 6, 9 and 13 units of a 0.09 uA unit (pfet_01v8 W = 1.5, L = 20), chosen for the widest span that four linear segments give with steps near 3%.
+A pfet_01v8 of L = 21 um has no model bin in the kit, which stopped the first run of this change.
+
+Replica common-mode loop past the mirror pole
+---------------------------------------------
+
+Sense pairs of 200 um2 for the set-point budget raised the common-mode loop gain, and a 256 um2 PMOS mirror put its pole near 1 MHz.
+The replica's loop, with one pair on its amplifier where the filter nodes have two to four, fell to 38 degrees at fast, -20 C.
+A capacitor on vcm_rep made it worse (32 degrees), because the amplifier output is the non-dominant pole, and common-mode capacitors on the replica outputs did not help either.
+The mirror is now 64 um2, the amplifier tails run at 1 uA, and the replica's amplifier runs at a quarter of that (tail length 16 um), which gives 49.5 degrees or more at every corner and temperature end run.
+
+Sizes with no model bin
+-----------------------
+
+nfet_01v8_lvt W = 8, L = 24 and W = 4, L = 24 have no model bin, and ngspice stops with "could not find a valid modelname".
+The CMFB sense devices are W = 10, L = 20.
+
+String midpoint loop
+--------------------
+
+A loop that held the reference string's midpoint on VREF with one current through all eight units left the input taps' common mode with 1.06 mV (sigma) of amplifier offset over 16 samples, against 0.42 mV when the midpoint is tied to the VREF pin.
+The replica's Gm follows its input common mode at about 0.4% a mV, so the loop was removed and the midpoint is tied to VREF again.
+The comparator no longer reads the threshold taps' common mode, so the source and sink difference that flows into the pin is harmless.
+
+DAC branches left open
+----------------------
+
+Unused DAC branches left open fell into triode, and the channel charge they took back on reconnection kicked vbp by 60 mV, so the DAC took 681 ns to settle.
+Unused branches are now steered into a dump diode that returns into vs_rep, so every code draws the same current.
+
+Source follower near oscillation
+--------------------------------
+
+The flipped follower that makes vs_rep crossed at 260 MHz with 15 to 17 degrees of margin once its loop was measured (bench ``bias_loop``).
+About 1 pF of MIM on rep_d makes that node the dominant pole, for 67 degrees or more at every corner.
+
+Comparator bench switches at the slow corner
+--------------------------------------------
+
+The comparator bench's plate switches were kit transmission gates of nfet_01v8 and pfet_01v8, both off with the plates near 0.9 V at ss, 1.62 V, -20 C, so the plates never tracked and the bench saw no decision.
+The bench now uses a pfet_01v8_lvt half.
+
+Comparator cascode bias at ff, 85 C
+-----------------------------------
+
+Cascode bias diodes of L = 1 um put the comparator's input devices into triode at ff, 85 C (0.06 V across them), which doubled the input capacitance to 494 fF and raised the kickback to 0.38 mV.
+The diodes are now L = 4 um, which keeps 0.21 V or more across the input devices at every corner.
+
+Layout
+------
+
+- Via pads wider than their met2 tracks broke the notch spacing in the banks. The tracks are now 0.38 um wide.
+- Lone via2 pads at the pins were below the met3 minimum area. They are now 0.5 um square.
+- A wire beside a MIM bottom plate broke Magic's capm spacing (1.34 um to unrelated met3). The top plate now leaves through a met4 tab to a lane 1.35 um from capm.
