@@ -15,6 +15,9 @@ def main():
         for pair in pairs:
             for device in ("xm11", "xm12"):
                 probes.append((f"{pair}_{device}", f"@m.xdut.xcore.{pair}.{device}.{LOAD}[id]"))
+    nodes = {"n1": "xdut.xcore.n1", "nl": "xdut.xcore.nl", "n3": "out", "replica": "xdut.xcore.xrep.rout_"}
+    for node, net in nodes.items():
+        probes.append((f"cm_{node}", f"(v({net}p) + v({net}n)) / 2 - v(vref)"))
     lines = "\n".join(f'let {name} = {probe}\necho "{name} = $&{name}"' for name, probe in probes)
     deck = f"""Croleap load current of every filter pair at a held code
 {run.includes(logic=False)}
@@ -31,7 +34,13 @@ op
         currents = [abs(figure(found, f"{pair}_{device}")) for pair in pairs for device in ("xm11", "xm12")]
         for pair in pairs:
             print(f"load_{pair[1:]}_ua = {abs(figure(found, pair + '_xm11')) * 1e6:.3f}")
+        print(f"cm_{node}_mv = {figure(found, 'cm_' + node) * 1e3:.3f}")
         print(f"load_spread_{node}_pct = {(max(currents) - min(currents)) / (sum(currents) / len(currents)) * 100:.3f}")
+    replica_line(found)
+
+
+def replica_line(found):
+    print(f"cm_replica_mv = {figure(found, 'cm_replica') * 1e3:.3f}")
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ NODES = {
     "nl": {"main": 114, "cm": 10, "bank": 124, "bankcm": 10},
     "n3": {"main": 48, "cm": 10, "bank": 58, "bankcm": 10},
 }
-REPLICA_UNITS = 45
+REPLICA_UNITS = 43
 
 SWITCHES = """
 * BANK SWITCHES

@@ -93,3 +93,129 @@ Second review
      - medium
      - The pin table and datasheet state that CAL must be high from power-up until 5 us after VDD, VREF and IREF settle, for at least three CLK periods, before it falls.
      - The minimum CAL pulse is to be checked in the self-checking logic bench, which is not built yet and is listed in signoff/pending.
+
+Review of the first landing
+---------------------------
+
+The landed circuit was read and run at the corners, the supply ends and the crossings, and a fresh reading of the landed design gave more cases.
+The table keeps each case with the fix that this landing made and the row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - LR1
+     - fc_high had samples and no corners list, so it ran at tt only; at fast, -20 C the trim ended at code 2 with fc_high at 922.8 kHz.
+     - high
+     - The locked rows fc_high, fc_low, dc_gain and atten_3fc now run at every corner, both temperature ends and eight samples.
+     - Locked rows in CI (spec/values.csv of the run).
+   * - LR2
+     - The trim followed the supply where the filter did not (998.5, 1009.9 and 972.1 kHz at 1.62, 1.80 and 1.98 V at tt).
+     - high
+     - The comparator's preamplifier compares each plate with its own tap in degenerated pairs with tails of their own, so the plates' common mode and the supply leave the trip alone; the replica's output chopper switches were widened.
+     - Bench ``strongarm`` at both supply ends; trim at tt at 1.62 V and 1.98 V and continuous-trip table in the run log.
+   * - LR3
+     - A DAC step was up to 5.8% of Gm, so quantisation alone spread the tt samples over 6%.
+     - high
+     - Segmented DAC (four segments of eight codes with growing steps); the largest step is in the step table of the run log.
+     - Bench ``gm_code`` at every corner and temperature end (run log); trim rows in CI.
+   * - LR4
+     - slow, 85 C ended at code 31.
+     - medium
+     - The DAC span was widened and its range moved up with the unit current.
+     - code_at_rail printed by every trim run in CI.
+   * - LR5
+     - The untrimmed cutoff falls by about 0.28% a degree at tt, which is the drift of a trimmed filter.
+     - medium
+     - Not reduced. A DAC unit current rising with temperature would be referred to a poly resistor, whose corner widens the span at the locked corners (corner closure plan). The drift is to be stated in the datasheet, which is not written yet.
+     - fc_untrimmed_khz of the trim runs at both temperature ends (CI report).
+   * - LR6
+     - Stability was shown only for the common-mode loop on N1.
+     - medium
+     - A phase-margin row at every corner and both temperature ends for NL, N3, the replica while it integrates and while its outputs are shorted, and the bias block's flipped follower.
+     - Rows ``cmfb_pm_nl``, ``cmfb_pm_n3``, ``cmfb_pm_replica_integrate``, ``cmfb_pm_replica_short`` and ``bias_follower_pm``.
+   * - LR7
+     - The cmfb bench biased the cells from ideal sources.
+     - low
+     - Bench ``cmfb`` now breaks each loop in a copy of the whole circuit, with the real bias and DAC and ideal sources only at the pins; ``bias_loop`` runs the real DAC at codes 0 and 31.
+     - Benches ``cmfb`` and ``bias_loop``.
+   * - LR8
+     - A linear DAC current cannot give 3% steps over the span the corners need.
+     - high
+     - Segmented DAC, reviewed with the corner closure plan (CR3). Four segments reach a span near 2 with steps somewhat above 3%; the measured steps are in the run log.
+     - Bench ``gm_code``; trim rows in CI.
+   * - LR9
+     - Common-mode terms were missing from the random budget (CMFB mirror, string source and sink, shared comparator tail).
+     - high
+     - Separate comparator tails; CMFB sense devices of 200 um2; the string's midpoint stays on VREF because a loop holding it there added more offset at the replica input than it removed (CR5).
+     - Trim rows on eight samples at every corner in CI; bench ``bias`` on 16 samples (run log).
+   * - LR10
+     - Four high-gain CMFB loops shared N1, so under mismatch one load could carry the node.
+     - high
+     - One CMFB amplifier a filter node drives every load on it; the replica keeps its own.
+     - Bench ``load_share`` at slow on two samples (run log).
+   * - LR11
+     - The trim rows alone could take most of CI's time once the core is extracted.
+     - medium
+     - Capacitance-only extraction (signoff's default); the project rows for input common mode and clock duty run on the schematic core.
+     - One extracted trim run timed (run log); CI wall time printed by .ci/run.
+   * - LR12
+     - MIM capacitors of different unit sizes mistrack at the cap corners.
+     - medium
+     - C_rep and every node capacitor are arrays of one 5 um by 5 um unit, centred by unit counts on the extracted tt trim.
+     - Trim rows on the extracted core in CI.
+
+Review of the corner closure plan
+---------------------------------
+
+The corner closure plan (doc/corner_plan.rst) was given to one fresh reviewer with the specification and the design it changes, who worked cases through it by reading and arithmetic only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - CR1
+     - The SAR ends on the code below the crossing, so the quantisation error is one whole step on one side, not half a step.
+     - high
+     - C_rep is centred so that the trip sits half a step above the target, by unit count on the extracted tt trim.
+     - Trim rows in CI over all corners and samples.
+   * - CR2
+     - The plan's systematic terms add to 2.9%, not 2.7%.
+     - medium
+     - Budget restated from the measured spread of the trim runs rather than from the plan's lines.
+     - Spread of the trim rows in CI.
+   * - CR3
+     - Four linear segments with 3% first steps span at most about 1.95 from code 2 to code 29.
+     - medium
+     - Four segments were kept and their steps allowed somewhat above 3%, which the ±5% window can carry; eight segments were not built.
+     - Step table of bench ``gm_code`` (run log); trim rows in CI.
+   * - CR4
+     - CMFB sense devices of 80 um2 leave 0.6 mV (sigma) each, so the set-point term is 0.6 to 0.8% of cutoff.
+     - medium
+     - Sense devices of 200 um2 (W = 10, L = 20), the mirror at 64 um2 so that its pole stays outside the loop.
+     - Trim rows on samples in CI; common-mode loop rows.
+   * - CR5
+     - A follower loop that holds the string's midpoint on VREF puts its offset on the replica's input common mode, worth 0.47% of Gm a mV.
+     - medium
+     - Built and measured (1.06 mV sigma at the input taps against 0.42 mV with the midpoint on the pin), then removed.
+     - Bench ``bias`` on 16 samples (run log).
+   * - CR6
+     - Removing three CMFB amplifiers from N1 detunes the node capacitances unevenly.
+     - medium
+     - The trim bench fits the node time constants from the N1 and output responses and prints CL/C1 and C3/C1 (1.93 to 1.99 and 1.00 to 1.01 on the extracted core); the unit counts were left as they are.
+     - ladder_cl_c1 and ladder_c3_c1 of every trim run.
+   * - CR7
+     - A preamplifier with its own common-mode loop has no stability row.
+     - low
+     - The preamplifier was built with resistor loads and no common-mode loop, so there is no such loop.
+     - Netlist of the comparator.

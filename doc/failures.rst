@@ -96,8 +96,16 @@ Segmented DAC range
 -------------------
 
 The first segmented DAC (offset 40 units, steps of 2, 3, 4 and 6 units) kept every step under 2.7% of Gm but spanned only 1.75 from code 2 to code 29, and the trim at ss, 85 C ended at code 31 with fc_high at 956 kHz.
-The offset and steps are now 63, 4, 6, 9 and 13 units of a 0.09 uA unit (pfet_01v8 W = 1.5, L = 20), chosen for the widest span that four linear segments give with steps near 3%.
+The offset and steps are now 63, 4, 6, 9 and 13 units (pfet_01v8 W = 1.5, L = 16, about 0.11 uA), chosen for the widest span that four linear segments give with steps near 3%.
+The units hang on a local copy of vbp at four times its current, so their 50 pF of gate stays off the chip's bias.
 A pfet_01v8 of L = 21 um has no model bin in the kit, which stopped the first run of this change.
+
+C_rep moved the wrong way
+-------------------------
+
+The first extracted trims at tt came out 4% above the schematic ones (1039.5 and 1054.2 kHz), and C_rep was grown from 45 to 47 units a half to bring them down.
+The trimmed cutoff follows C_rep, not its inverse, because the trim sets Gm so that the replica's ramp just reaches the threshold, so they rose further (1069.5 and 1092.3 kHz).
+C_rep is now 43 units a half, which gave 997.8 and 1003.9 kHz on the extracted core at tt.
 
 Replica common-mode loop past the mirror pole
 ---------------------------------------------
