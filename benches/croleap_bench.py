@@ -110,10 +110,11 @@ def held_logic(code, pre=1, intg=0, chop=0):
     return "\n".join(lines)
 
 
-def stimulus(vdd, cal_release=3e-6, range_high=False, duty=0.5, input_cm_mv=0.0, drive=(), ramp=None):
+def stimulus(vdd, cal_release=3e-6, range_high=False, duty=0.5, input_cm_mv=0.0, drive=(), ramp=None, clock=True):
     """Bench around one croleap instance: references, clock, CAL, RANGE, the mixer model and the output load.
 
     cal_release: None holds CAL low, CAL_HELD holds it high, a time releases it then.
+    clock: False holds CLK low, as it may be once TRIM holds.
     ramp: None for steady supplies, or (start, rise) in seconds for supply and references rising together.
     """
     high = 0.0 if not range_high else vdd
@@ -156,7 +157,7 @@ ereference reference_supply 0 vdd 0 1
 
 * CLOCK, CAL AND RANGE
 * drivers swing to the supply as it ramps
-vclock clock_level 0 pulse(0 1 0 1n 1n {width:.4g} {CLOCK_PERIOD:.4g})
+{f"vclock clock_level 0 pulse(0 1 0 1n 1n {width:.4g} {CLOCK_PERIOD:.4g})" if clock else "vclock clock_level 0 0"}
 bclock clock_source 0 v = v(clock_level) * v(vdd)
 rclock clock_source clk 50
 {cal}

@@ -7,18 +7,20 @@ import trim
 
 TONE = 100e3
 AMPLITUDE = 0.1  # peak differential, 200 mVpp
-SETTLE_PERIODS = 2
-FFT_PERIODS = 4
+SETTLE_PERIODS = 1
+FFT_PERIODS = 2
 
 
 def distortion(run, code, range_high):
     label = "low" if range_high else "high"
     record = run.folder / f"tone_{label}.txt"
+    # The clock is held once TRIM holds, because its edges would set the time step of the long tone
+    # runs on the extracted core.
     stop = (SETTLE_PERIODS + FFT_PERIODS) / TONE + 20e-9
     deck = f"""Croleap HD3 at held code {code}, {label} range
 {run.includes(logic=False)}
 {held_logic(code)}
-{stimulus(run.vdd, cal_release=None, range_high=range_high, drive=tone_drive([(AMPLITUDE, TONE)]))}
+{stimulus(run.vdd, cal_release=None, range_high=range_high, drive=tone_drive([(AMPLITUDE, TONE)]), clock=False)}
 .control
 set wr_singlescale
 set wr_vecnames

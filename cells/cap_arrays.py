@@ -9,7 +9,8 @@ NODES = {
     "nl": {"main": 114, "cm": 10, "bank": 124, "bankcm": 10},
     "n3": {"main": 48, "cm": 10, "bank": 58, "bankcm": 10},
 }
-REPLICA_UNITS = 43
+# units of the two antiparallel halves; one unit less in the second moves the trimmed cutoff by about -1.2%
+REPLICA_UNITS = (43, 42)
 
 SWITCHES = """
 * BANK SWITCHES
@@ -46,7 +47,7 @@ def bank(node, counts):
 
 def replica_capacitor():
     lines = [".subckt crep_array p n", "* antiparallel halves so both plates see the same bottom-plate load"]
-    lines += units("Ca", "p", "n", REPLICA_UNITS) + units("Cb", "n", "p", REPLICA_UNITS)
+    lines += units("Ca", "p", "n", REPLICA_UNITS[0]) + units("Cb", "n", "p", REPLICA_UNITS[1])
     lines += [".ends crep_array", ""]
     return "\n".join(lines)
 

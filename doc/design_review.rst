@@ -118,7 +118,7 @@ The table keeps each case with the fix that this landing made and the row or run
      - The trim followed the supply where the filter did not (998.5, 1009.9 and 972.1 kHz at 1.62, 1.80 and 1.98 V at tt).
      - high
      - The comparator's preamplifier compares each plate with its own tap in degenerated pairs with tails of their own, so the plates' common mode and the supply leave the trip alone; the replica's output chopper switches were widened.
-     - Bench ``strongarm`` at both supply ends; trim at tt at 1.62 V and 1.98 V and continuous-trip table in the run log.
+     - Bench ``strongarm`` at both supply ends and the continuous-trip table at both supply ends (run log). The trim at both supply ends was not rerun with the new comparator.
    * - LR3
      - A DAC step was up to 5.8% of Gm, so quantisation alone spread the tt samples over 6%.
      - high

@@ -105,7 +105,7 @@ C_rep moved the wrong way
 
 The first extracted trims at tt came out 4% above the schematic ones (1039.5 and 1054.2 kHz), and C_rep was grown from 45 to 47 units a half to bring them down.
 The trimmed cutoff follows C_rep, not its inverse, because the trim sets Gm so that the replica's ramp just reaches the threshold, so they rose further (1069.5 and 1092.3 kHz).
-C_rep is now 43 units a half, which gave 997.8 and 1003.9 kHz on the extracted core at tt.
+At 43 units a half it gave 997.8 and 1003.9 kHz on the extracted core at tt, and the samples at slow, -20 C reached 1056 kHz, so the second half was cut to 42 units.
 
 Replica common-mode loop past the mirror pole
 ---------------------------------------------

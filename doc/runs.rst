@@ -1,106 +1,104 @@
 Run log
 =======
 
-These runs are made outside CI, one bench at one corner, by `make review-runs` and `make gm-code-plot` (logs in build/review/).
-Every figure comes from the transistor-level schematic with junction areas and estimated wire loads; nothing here is extracted or from the model.
-The rows that CI judges are in the report of `signoff run signoff/croleap.toml`, not here.
+These runs were made outside CI, one bench at a time with `signoff sim signoff/croleap.toml BENCH --corner C`, while the corners were closed.
+Each says whether it ran on the schematic or on the extracted core (the ``core_extracted`` figure of the command benches).
+The rows that CI judges are in the report of `signoff run signoff/croleap.toml`, not here, and the README takes its figures from that report.
+Figures marked as an earlier state were taken before a later change in the same landing and are kept for the history of the closure.
 
-Replica trip point (DR1, SR2)
------------------------------
+Trim at the corners, extracted core
+-----------------------------------
 
-`signoff sim signoff/croleap.toml replica_trip --corner tt`
+`signoff sim signoff/croleap.toml trim --corner C --samples 0 --at temp=-20,85`, nominal devices, with C_rep at 43 units a half and the DAC unit at L = 15 um (an earlier state; the landed unit is L = 16 um).
 
-- The replica alone, with the comparator's gates as its load, trips at vtune = 1.1819 V.
-- The unit cell's .dc Gm at that vtune is 39.96 uS, so the trip implies an effective integrating capacitance of 4.99 pF (taps: vin 49.33 mV, V_th 394.86 mV).
-- The filter response at the DAC codes either side of that vtune (codes 12 and 13 at tt) gives 1004 and 1024 kHz before the C_rep change, so the continuous trip sat near 1021 kHz.
-  The comparator's systematic offset (+4.1 mV, bench `strongarm`) moves the trip in the loop about one code higher.
-- C_rep was then set (33.7 um halves) so that the tt mismatch samples of the trim centre near 1.00 MHz plus half a step. The largest step of the DAC is 5.8% (bench `gm_code`).
-- With that C_rep the trim at tt (nominal) gives code 13 and 1009.9 kHz, and the 16 fixed-seed samples at -20 C and 85 C give 972.6 to 1031.8 kHz (CI report).
+| Corner | Temperature | Code | fc_high (kHz) | fc_low (kHz) | Untrimmed fc_high at code 16 (kHz) |
+|---|---|---|---|---|---|
+| tt | -20 C | 6 | 997.8 | 502.5 | 1252.3 |
+| tt | 85 C | 18 | 1003.9 | 504.5 | 953.3 |
+| slow | -20 C | 14 | 1036.9 | 519.7 | 1078.0 |
+| slow | 85 C | 27 | 1042.4 | 521.3 | 823.6 |
+| fast | -20 C | 0 (rail) | 988.7 | 500.7 | 1453.6 |
+| fast | 85 C | 11 | 991.5 | 500.9 | 1100.5 |
 
-The same bench at the other corners was run once with an earlier comparator and is not repeated here.
-It showed that the effective capacitance moves more than the MIM over corners (+28% at slow and -18% at fast against +12% and -11.5%), which the corner closure must explain.
+The same runs with the unit at L = 18 um put fast, -20 C at code 3 (983.5 kHz) and slow, 85 C at code 31 (1044.1 kHz, at the rail), so the landed unit sits between the two.
+The fitted node ratios CL/C1 and C3/C1 were 1.93 to 1.99 and 1.003 to 1.011 in every run.
 
-Unit cell (DR1, DR8)
---------------------
+One extracted trim run at tt took 6 minutes of wall time with seven runs sharing the machine, against about 75 s for the same run on the schematic.
 
-`signoff sim signoff/croleap.toml gm_cell_dc --corner tt` and `gm_cell_ac` at tt, slow and fast.
+Supply term (LR2)
+-----------------
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| Gm at I_DAC = 10 uA (uS) | 39.97 | 45.10 | 34.76 |
-| 2/gm1 share | 0.131 | | |
-| Differential Ro (MOhm) | 23.5 | | |
-| Gm·Ro | 939 | | |
-| Phase at 1 MHz (degrees) | -0.024 | +0.002 | -0.128 |
-| Supply current a cell (uA) | 58.6 | | |
+Trim at tt on the schematic, first landing's comparator and the new common-mode loops (an earlier state): 1019.2 kHz at 1.62 V (code 15), 1031.2 kHz at 1.80 V (code 15), 998.8 kHz at 1.98 V (code 13), while the untrimmed cutoff rose from 1038.7 to 1061.4 kHz.
+Bench ``strongarm`` with the new comparator: the trip moves 0.035 mV at tt, 0.044 mV at slow and 0.22 mV at fast between 1.62 V and 1.98 V, and 0.24 mV for 20 mV of plate common mode.
+The trim at both supply ends with the new comparator was not rerun in this landing.
 
-The excess phase at 1 MHz is far below the 0.45 degrees that DR8 feared, because the degeneration device is small (4.4/4).
+Continuous trip (bench ``replica_trip``, schematic)
+---------------------------------------------------
 
-Gm against code (DR2)
----------------------
+The replica and comparator load alone, vtune swept; cap_eff is the integrating capacitance that the trip implies from the cell's .dc Gm at that vtune.
+C_rep at 45 units a half (an earlier state).
 
-`make gm-code-plot` (bench `gm_code` at tt, at slow with 85 C, and at fast with -20 C); curves in doc/gm_code.png.
+| Corner | Supply | vtune at trip (V) | Gm at trip (uS) | cap_eff (pF) | Against tt |
+|---|---|---|---|---|---|
+| tt | 1.80 V | 1.1908 | 48.72 | 6.104 | 1 |
+| tt | 1.62 V | 1.1951 | 49.09 | 6.153 | 1.008 |
+| slow, -20 C | 1.62 V | 1.1698 | 58.29 | 7.320 | 1.199 |
+| slow, -20 C | 1.98 V | 1.1611 | 57.39 | 7.189 | 1.178 |
+| fast, 85 C | 1.98 V | 1.2231 | 41.16 | 5.156 | 0.845 |
 
-| Corner | Gm at code 0 (uS) | Gm at code 31 (uS) | Code nearest 40 uS | Largest step |
+The MIM moves by +11.5% and -11% at these corners, so the replica carries a further +7.5% at slow and -5% at fast.
+With minimum output chopper switches, slow gave 8.04 pF (1.27 against tt); the wider switches removed part of it.
+The rest is open (signoff/pending, replica_corner_term).
+
+Gm against code (bench ``gm_code``, schematic)
+----------------------------------------------
+
+The segmented DAC with its units at W = 1.5, L = 20 um on the chip's vbp and 1.33 times their current (an earlier state of the unit; the steps in percent do not depend on the unit current).
+
+| Corner | Gm at code 0 (uS) | Gm at code 31 (uS) | Largest step | Smallest step |
 |---|---|---|---|---|
-| tt, 1.80 V, 27 C | 26.7 | 55.3 | 11 | 5.7% |
-| ss, 1.62 V, 85 C, cap high | 23.1 | 47.1 | 19 | 5.6% |
-| ff, 1.98 V, -20 C, cap low | 30.8 | 64.2 | 6 | 5.8% |
+| tt, -20 C | 36.97 | 76.58 | 3.20% | 1.79% |
+| tt, 85 C | 28.03 | 57.44 | 3.12% | 1.77% |
+| slow, -20 C | 36.63 | 75.66 | 3.19% | 1.77% |
+| slow, 85 C | 27.88 | 56.72 | 3.11% | 1.68% |
+| fast, -20 C | 37.25 | 77.24 | 3.20% | 1.79% |
+| fast, 85 C | 28.09 | 57.59 | 3.13% | 1.78% |
 
-At ss, 85 C the target Gm with the MIM 11.5% high is about 44.6 uS, so code 31 leaves about 5% of range, and the trim at slow, 85 C ends at code 31 (code_at_rail = 1 in the CI report, fc_high 1015.6 kHz).
-The DAC range is an open item of the corner closure.
+Bench ``trim_dac`` with the local bias copy and L = 15 um units: settling from code 0 to 31 and back takes 112 ns at tt and 494 ns at slow, 85 C; vtune at code 31 is 1.391 V at slow, 85 C (229 mV below VDD).
 
-Input common mode (DR3)
------------------------
+Common-mode loops (bench ``cmfb``, schematic core with the real bias and DAC)
+-----------------------------------------------------------------------------
 
-`trim_cm_high_reported` and `trim_cm_low_reported` at tt (reported, not judged).
+Phase margin in degrees, replica amplifier at a quarter of the node amplifiers' tail current.
 
-| Input common mode | Code | DC gain |
-|---|---|---|
-| VREF + 10 mV (row dc_gain_cm_high, CI) | 13 | -0.449 dB |
-| VREF - 10 mV (row dc_gain_cm_low, CI) | 13 | +0.369 dB |
-| VREF + 100 mV | 13 | -5.81 dB |
-| VREF - 100 mV | 13 | +3.14 dB |
+| Run | N1 | NL | N3 | Replica integrating | Replica shorted |
+|---|---|---|---|---|---|
+| tt | 78.2 | 66.2 | 65.9 | 55.5 | 56.2 |
+| fast, -20 C | 75.9 | 62.0 | 61.6 | 49.5 | 50.5 |
 
-The ± 100 mV runs confirm the review's case; the window of ± 10 mV is what the pin table allows.
+The rows at every corner and both temperature ends are in the CI report.
+Bench ``bias_loop``: the flipped follower has 67.1 degrees (code 0) and 70.8 degrees (code 31) at fast, -20 C, and 68.2 and 71.8 degrees at fast, 85 C.
 
-Clock duty (DR4)
-----------------
+Load sharing (LR10, bench ``load_share``, schematic)
+----------------------------------------------------
 
-Rows fc_duty45 and fc_duty55 run in CI on fixed-seed samples 1 and 2 at tt.
-The 50% reference is the trim bench on the same two seeds at tt, run with the same header outside signoff.
+At slow, -20 C on two fixed-seed samples every load on a node carried 24.0 to 25.6 uA, and the largest spread on a node was 3.3% (an earlier state, with the node amplifiers at 2 uA of tail).
+On nominal devices every node's common mode sits 0.50 to 0.62 mV below VREF and the replica's 1.25 to 1.49 mV below it, at tt and slow and both temperature ends.
 
-| Sample | 45% duty | 50% duty | 55% duty |
-|---|---|---|---|
-| 1 | code 14, 1010.8 kHz | code 14, 1010.8 kHz | code 14, 1010.8 kHz |
-| 2 | code 14, 991.4 kHz | code 14, 991.4 kHz | code 14, 991.4 kHz |
+Bank switches (DR6, bench ``cap_bank``, schematic)
+--------------------------------------------------
 
-The duty cycle moved no code on these two samples.
+The N1 bank's switches measure 37 to 50 Ohm at fast, 84 to 98 Ohm at tt and 137 to 182 Ohm at slow over both temperature ends; row ``bank_switch`` holds them to 200 Ohm in CI.
 
-Start-up (DR5)
---------------
+Reference string (CR5, bench ``bias`` on 16 samples at tt)
+---------------------------------------------------------
 
-Row startup runs in CI: the largest common-mode error of any filter or replica node 5 us after the supply ramp is 0.47 to 0.55 mV over the three corners.
+With a loop holding the midpoint on VREF, the input taps' common mode moved 1.06 mV (sigma); with the midpoint on the VREF pin it moves 0.42 mV.
+The tap ratio is 4 on nominal devices, and 0.18% (sigma) over the samples.
 
-Bank switches (DR6)
--------------------
+Runs not made
+-------------
 
-`signoff sim signoff/croleap.toml cap_bank --corner tt` (also slow and fast), the N1 bank alone.
-
-| Corner | Switch resistance, differential | Phase error at 500 kHz, low range |
-|---|---|---|
-| tt | 88 Ohm | 0.061 degrees |
-| slow | 182 Ohm | 0.138 degrees |
-| fast | 50 Ohm | 0.032 degrees |
-
-The ratio of the bank alone (2.43) is not the filter's, because the cells' feedforward capacitors (1.6 pF on N1) are not in this bench.
-In the filter, fc_high / fc_low from the trim bench is 1.998 at tt, 1.995 at slow and 1.998 at fast (CI report).
-
-Blocks at tt
-------------
-
-| Bench | Figures |
-|---|---|
-| bias | taps within 1.8 mV of ± 25 and ± 100 mV (the ratio, which the trim uses, is exact without mismatch), VREF shifted 0.10 mV by the string, vs_rep 0.3575 V, 55.4 uA |
-| trim_dac | vtune 1.1046 V at code 0 and 1.2585 V at code 31, smallest step 3.71 mV, 20.2 uA at code 31, settles in 103 ns |
-| strongarm | offset +4.13 mV (systematic), delay 11 ns, 9.1 uA, 136 fF differential input, kickback 0.04 mV |
+- The crossings (signoff/review/crossings.toml) were set up but not run.
+- The fixed-seed samples of the trim were run only in CI.
+- Make targets `review-runs` and `gm-code-plot` were not rerun after the last change to the DAC unit, so doc/gm_code.png shows the first landing's linear DAC.

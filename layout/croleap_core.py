@@ -296,7 +296,8 @@ def node_columns(node, rows):
 
 
 def replica_columns(rows):
-    columns = [plates + (units,) for units in share(REPLICA_UNITS, rows) for plates in (("p", "n"), ("n", "p"))]
+    halves = [[plates + (units,) for units in share(count, rows)] for plates, count in zip((("p", "n"), ("n", "p")), REPLICA_UNITS)]
+    columns = [column for index in range(max(map(len, halves))) for half in halves for column in half[index : index + 1]]
     # outer dummies on p and n
     return [("p", "p", 0)] + columns + [("n", "n", 0)]
 

@@ -4,7 +4,10 @@ Croleap is a third-order Gm-C Butterworth low-pass filter for one I or Q channel
 It passes 1.00 MHz (high range) or 500 kHz (low range), and a start-up trim holds each cutoff within ±5% over corners and mismatch.
 The filter is a leapfrog simulation of a doubly terminated ladder (shunt C, series L, shunt C) built from seven identical Gm cells, with the input cell doubled to remove the 6 dB termination loss.
 One tuning voltage sets the degeneration of every cell, so all poles move together.
-The trim compares a replica integrator against the bench clock: a replica cell charges a replica capacitor for two clock periods, a StrongARM comparator with a threshold pair checks the ramp, and a 5-bit SAR in SystemVerilog steps a current DAC that sets the tuning voltage.
+Each filter node has one common-mode amplifier that drives the loads of every cell on it.
+The trim compares a replica integrator against the bench clock: a replica cell charges a replica capacitor for two clock periods, a StrongARM comparator whose preamplifier compares each plate with its own threshold tap checks the ramp, and a 5-bit SAR in SystemVerilog steps a segmented current DAC that sets the tuning voltage.
+The node capacitors and the replica capacitor are arrays of one 5 um MIM unit.
+The core (the Gm cells with their common-mode amplifiers, the replica with its capacitor and switches, and the three capacitor banks) is drawn by one klayout.db script, layout/croleap_core.py.
 
 ```
             +-----+           +-----+           +-----+
@@ -85,11 +88,15 @@ An input common mode outside VREF ± 10 mV moves the DC gain (about 0.3 dB at ±
 
 `make tt` builds the logic library and runs the whole circuit at the typical corner: power-up, trim through the co-simulated logic, then 100 kHz and 1 MHz tones (bench `system`).
 
+`make layout` draws the core into build/layout/croleap_core.gds.
+
 `make test` builds everything from source, runs the Python tests and then `signoff run` on every configuration in signoff/. This is the test command that CI runs (.ci/run).
+
+`python3 cells/cap_arrays.py` writes the capacitor arrays (cells/cap_bank_n1.spice, cap_bank_nl.spice, cap_bank_n3.spice and crep_array.spice) from their unit counts.
 
 ## Tools
 
-The project needs these tools on the PATH: ngspice 45 (with d_cosim and vlnggen), Verilator, Icarus Verilog, Yosys, make and a C++ compiler, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`.
+The project needs these tools on the PATH: ngspice 45 (with d_cosim and vlnggen), Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout, make and a C++ compiler, Python 3 with numpy, scipy, pytest, matplotlib and the klayout module, and `signoff`.
 `signoff` is the project's sign-off command (`signoff help`).
 Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -99,10 +106,11 @@ The SKY130 PDK is taken from $PDK_ROOT.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block, hand-written |
+| cells/ | one SPICE subcircuit a block, hand-written, except the capacitor arrays, which cells/cap_arrays.py writes |
+| layout/ | the klayout.db script that draws the core, and the deck of its analog configuration |
 | rtl/ | trim logic (croleap_trim.sv), its d_cosim wrapper and the make rules |
 | benches/ | ngspice decks and command benches |
-| croleap_meas/ | the measurements the benches use (lock-in, cutoff, HD3, noise, phase margin), with tests in tests/ |
+| croleap_meas/ | the measurements the benches use (lock-in, cutoff, ladder fit, HD3, noise, phase margin), with tests in tests/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design failures and the run log |
-| tests/ | pytest tests; tests/cases/ holds inputs the project writes |
+| tests/ | pytest tests; tests/cases/ holds inputs the project writes, tests/faults/ the planted faults |
