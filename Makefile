@@ -60,3 +60,8 @@ signoff: layout
 layout:
 	mkdir -p build/layout
 	$(PYTHON) layout/croleap_core.py
+
+# picture of the drawn core for the documents
+.PHONY: layout-plot
+layout-plot: layout
+	$(PYTHON) doc/plot_layout.py doc/layout.png
