@@ -158,3 +158,14 @@ Layout
 - Via pads wider than their met2 tracks broke the notch spacing in the banks. The tracks are now 0.38 um wide.
 - Lone via2 pads at the pins were below the met3 minimum area. They are now 0.5 um square.
 - A wire beside a MIM bottom plate broke Magic's capm spacing (1.34 um to unrelated met3). The top plate now leaves through a met4 tab to a lane 1.35 um from capm.
+
+Cutoff high at slow, -20 C (open)
+---------------------------------
+
+On the extracted core the trimmed cutoff at slow sits about 4% above tt, and with the SAR's one-sided step some samples at slow, -20 C leave the window.
+
+- C_rep at 43 units a half: slow, -20 C samples 1034.5 to 1056.2 kHz, three over 1050 kHz (the first CI run of this landing, stopped before its other benches).
+- C_rep at 43 and 42 units: slow, -20 C samples 1022.1 to 1061.2 kHz, three over 1050 kHz, while fast, -20 C reached down to 962.6 kHz (the CI run of this landing).
+- One more unit off C_rep moves the trip by about 1.2%, which would only just bring slow, -20 C under 1050 kHz and would put more of the fast, -20 C samples onto code 0, where the DAC range ends (four of eight are there now). The DAC range and the replica term have to move together, which this landing did not do.
+
+The cause is the replica's effective capacitance, which moves 5 to 8% more than the MIM between tt and the slow and fast corners (continuous-trip table in the run log). It is not isolated yet, and fc_high and fc_low stay in signoff/pending.

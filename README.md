@@ -33,34 +33,49 @@ The core (the Gm cells with their common-mode amplifiers, the replica with its c
 
 ## Results
 
-The figures below come from `signoff run signoff/croleap.toml` of this landing, on the transistor-level schematic with junction areas and estimated wire loads, at the corners tt (1.80 V, 27 C), slow (ss, 1.62 V, -20 C, res and cap high) and fast (ff, 1.98 V, 85 C, res and cap low), with the cutoff rows also at -20 C and 85 C at each corner.
-Nothing is drawn or extracted yet and the Verilog-A model is not built, so no figure comes from a layout or the model.
+The figures below come from the CI run of this landing (`make test` on a clean clone, `signoff run signoff/croleap.toml`), at the corners tt (1.80 V, 27 C), slow (ss, 1.62 V, -20 C, res and cap high) and fast (ff, 1.98 V, 85 C, res and cap low).
+The trim rows (fc_high, fc_low, dc_gain, atten_3fc) ran at each corner at -20 C and 85 C on eight fixed-seed mismatch samples, 48 runs in all, and the loop rows at each corner at both temperature ends.
+Figures marked extracted come from the drawn core's extracted netlist (capacitance only), with the comparator, DAC, bias and logic boundary as schematic; figures marked schematic come from the transistor-level schematic, whose drawn cells no longer carry wire estimates.
+The Verilog-A model is not built, so no figure comes from the model.
 The range gives the least and greatest value over the runs of the row.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
-| fc_high, -3 dB cutoff, high range | 950 to 1050 kHz | 972.6 to 1031.8 kHz | tt, -20 C, sample 6 | met (schematic) |
-| fc_low, -3 dB cutoff, low range | 475 to 525 kHz | 462.8 to 507.5 kHz | fast, -20 C | missed (schematic), pending |
-| dc_gain, DC differential gain | -1 to +1 dB | -0.049 to -0.017 dB | slow | met (schematic) |
-| atten_3fc, attenuation at 3 fc | at least 26 dB | 28.84 to 28.98 dB | slow | met (schematic) |
-| hd3, 200 mVpp at 100 kHz, worse range | at most -40 dBc | -46.5 to -44.7 dBc | fast | met (schematic) |
-| hd3_stretch | at most -46 dBc | -44.7 dBc | fast | missed (stretch, gates nothing) |
-| noise, input-referred, 10 kHz to 1 MHz | at most 200 uVrms | 139.8 to 167.5 uVrms | fast | met (schematic, estimate from .noise) |
-| noise_stretch | at most 140 uVrms | 167.5 uVrms | fast | missed (stretch, gates nothing) |
-| idd, supply current at tt | at most 1.4 mA | 0.597 mA | tt | met (schematic, from a transient) |
-| function_tt, gain at 1 MHz against 100 kHz | -3.73 to -2.42 dB | -2.622 dB | tt | met (schematic) |
-| function, the same at every corner | -3.73 to -2.42 dB | -3.348 to -2.622 dB | tt | met (schematic) |
-| cmfb_pm, common-mode loop on N1 | at least 45 degrees | 63.2 to 69.2 degrees | fast | met (schematic) |
-| startup, common-mode error 5 us after the ramp | 0 to 50 mV | 0.47 to 0.55 mV | | met (schematic) |
-| dc_gain_cm_high / dc_gain_cm_low, input at VREF ± 10 mV | -1 to +1 dB | -0.449 / +0.369 dB | tt | met (schematic) |
-| fc_duty45 / fc_duty55, trim at 45% and 55% duty | 950 to 1050 kHz | 991.4 to 1010.8 kHz | tt, 2 samples | met (schematic) |
+| fc_high, -3 dB cutoff, high range | 950 to 1050 kHz | 961.3 to 1061.2 kHz | slow, -20 C, sample 6 | missed on 3 of 48 runs (extracted), pending |
+| fc_low, -3 dB cutoff, low range | 475 to 525 kHz | 485.3 to 531.8 kHz | slow, -20 C, sample 6 | missed on 3 of 48 runs (extracted), pending |
+| dc_gain, DC differential gain | -1 to +1 dB | -0.174 to +0.033 dB | fast, -20 C, sample 3 | met (extracted) |
+| atten_3fc, attenuation at 3 fc | at least 26 dB | 28.48 to 28.94 dB | slow, 85 C, sample 3 | met (extracted) |
+| hd3, 200 mVpp at 100 kHz, worse range | at most -40 dBc | -59.8 to -49.5 dBc | fast | met (extracted) |
+| hd3_stretch | at most -46 dBc | -49.5 dBc | fast | met (extracted, gates nothing) |
+| noise, input-referred, 10 kHz to 1 MHz | at most 200 uVrms | 100.3 to 141.5 uVrms | fast | met (extracted, estimate from .noise) |
+| noise_stretch | at most 140 uVrms | 141.5 uVrms | fast | missed (extracted, stretch, gates nothing) |
+| idd, supply current at tt | at most 1.4 mA | 0.669 mA | tt | met (schematic, from a transient) |
+| function_tt, gain at 1 MHz against 100 kHz | -3.73 to -2.42 dB | -3.388 dB | tt | met (schematic) |
+| function, the same at every corner | -3.73 to -2.42 dB | -3.429 to -3.094 dB | fast | met (schematic) |
+| cmfb_pm, common-mode loop on N1 | at least 45 degrees | 75.98 to 79.98 degrees | fast, -20 C | met (schematic) |
+| startup, common-mode error 5 us after the ramp | 0 to 50 mV | 1.54 to 1.61 mV | fast | met (schematic) |
+| cmfb_pm_nl, cmfb_pm_n3 (project rows) | at least 45 degrees | 61.7 to 69.6 degrees | fast, -20 C | met (schematic) |
+| cmfb_pm_replica_integrate, cmfb_pm_replica_short (project rows) | at least 45 degrees | 49.6 to 61.0 degrees | fast, -20 C | met (schematic) |
+| bias_follower_pm (project row) | at least 45 degrees | 64.7 to 71.3 degrees | fast, -20 C | met (schematic) |
+| bank_switch (project row) | at most 200 Ohm | 36.9 to 182.3 Ohm | slow, -20 C | met (schematic) |
+| dc_gain_cm_high / dc_gain_cm_low, input at VREF ± 10 mV (project rows) | -1 to +1 dB | -0.420 / +0.295 dB | tt | met (extracted) |
+| fc_duty45 / fc_duty55, trim at 45% and 55% duty (project rows) | 950 to 1050 kHz | 986.2 to 1005.9 kHz | tt, 2 samples | met (extracted) |
 | model_fc, logic_bench, logic_reset, flow rows | | not built | | pending |
 
+The trimmed cutoff at slow sits about 4% above tt, and three samples at slow, -20 C leave the window; the cause is open and listed in signoff/pending with the attempts in doc/failures.rst.
+At fast, -20 C four of the eight searches end at code 0 (code_at_rail = 1), with fc_high from 962.6 to 986.5 kHz there.
 The noise figure is an estimate from .noise at the held code, because ngspice has no periodic noise analysis.
-Runs made outside CI, with their commands, are in doc/runs.rst, and the review findings with the run that covers each are in doc/design_review.rst.
+The HD3 tone runs hold CLK low once TRIM holds.
+
+The core is drawn by layout/croleap_core.py and checked by `signoff run signoff/croleap_core.toml`: DRC in KLayout and Magic, LVS in Magic and Netgen, and capacitance extraction, with a row on the extracted core's output common mode.
+Its area is 161,800 um2 (483 by 335 um).
+
+![Drawn core](doc/layout.png)
+
+Runs made outside CI, with their commands, are in doc/runs.rst, the review findings with the run that covers each are in doc/design_review.rst, and the design failures are in doc/failures.rst.
 
 The rows that are not met, and every part of the specification not built yet, are listed in signoff/pending, which CI prints.
-On a clean clone, `make test` took 365 s of wall time on 8 cores in the CI run of this landing, of which `signoff run` took about 354 s.
+On a clean clone, .ci/run took about 65 minutes of wall time on 8 cores in the CI run of this landing (the `signoff run` of croleap.toml alone 3,864 s), against an aim of 30 minutes. Each of the 48 extracted trim runs takes about 8 minutes with eight runs sharing the machine.
 
 ## Pins
 
