@@ -96,9 +96,22 @@ Reference string (CR5, bench ``bias`` on 16 samples at tt)
 With a loop holding the midpoint on VREF, the input taps' common mode moved 1.06 mV (sigma); with the midpoint on the VREF pin it moves 0.42 mV.
 The tap ratio is 4 on nominal devices, and 0.18% (sigma) over the samples.
 
+Crossings, extracted core
+-------------------------
+
+`signoff sim signoff/review/crossings.toml trim --corner C --samples 0`, nominal devices only, with the landed design.
+
+| Crossing | Code | fc_high (kHz) | fc_low (kHz) | dc_gain (dB) |
+|---|---|---|---|---|
+| ss, 1.62 V, -20 C, res and cap low | 4 | 1028.2 | 521.1 | -0.081 |
+| ff, 1.62 V, 85 C, res and cap low | 15 | 1012.7 | 511.1 | -0.206 |
+| ff, 1.98 V, -20 C, res and cap high | 10 | 957.1 | 480.3 | -0.038 |
+
+Every crossing is inside the window on nominal devices, but ff, 1.98 V, -20 C with res and cap high sits 0.7% above its lower edge, so its samples may miss.
+
 Runs not made
 -------------
 
-- The crossings (signoff/review/crossings.toml) were set up but not run.
+- The crossings were run on nominal devices only, not on the fixed-seed samples.
 - The fixed-seed samples of the trim were run only in CI.
 - Make targets `review-runs` and `gm-code-plot` were not rerun after the last change to the DAC unit, so doc/gm_code.png shows the first landing's linear DAC.
