@@ -68,7 +68,7 @@ The noise figure is an estimate from .noise at the held code, because ngspice ha
 The HD3 tone runs hold CLK low once TRIM holds.
 
 The core is drawn by layout/croleap_core.py and checked by `signoff run signoff/croleap_core.toml`: DRC in KLayout and Magic, LVS in Magic and Netgen, and capacitance extraction, with a row on the extracted core's output common mode.
-Its area is 161,800 um2 (483 by 335 um).
+Its area is 161,390 um2 (about 483 by 335 um), from the same CI run.
 
 ![Drawn core](doc/layout.png)
 
