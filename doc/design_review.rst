@@ -117,8 +117,8 @@ The table keeps each case with the fix that this landing made and the row or run
    * - LR2
      - The trim followed the supply where the filter did not (998.5, 1009.9 and 972.1 kHz at 1.62, 1.80 and 1.98 V at tt).
      - high
-     - The comparator's preamplifier compares each plate with its own tap in degenerated pairs with tails of their own, so the plates' common mode and the supply leave the trip alone; the replica's output chopper switches were widened.
-     - Bench ``strongarm`` at both supply ends and the continuous-trip table at both supply ends (run log). The trim at both supply ends was not rerun with the new comparator.
+     - The comparator's preamplifier now compares each plate with its own tap in degenerated pairs with tails of their own, and its trip moves by 0.2 mV or less between the supply ends; the replica's output chopper switches were widened. The term is not mended: on the extracted core at tt the trim still falls from 1007.4 kHz at 1.62 V to 973.3 kHz at 1.98 V while the untrimmed cutoff rises 3.3%, so its cause lies outside the comparator. Open in signoff/pending (supply_term).
+     - Bench ``strongarm`` at both supply ends; trim at tt at both supply ends and at slow at 1.98 V (run log).
    * - LR3
      - A DAC step was up to 5.8% of Gm, so quantisation alone spread the tt samples over 6%.
      - high

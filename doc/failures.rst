@@ -83,14 +83,15 @@ Trimmed cutoff off at the corners
 ---------------------------------
 
 With C_rep centred at tt, the first landing trimmed to 955 kHz at slow and 961 kHz at fast, and the trim fell from 1010 kHz to 972 kHz between 1.80 V and 1.98 V at tt.
-We found three causes.
+Three faults were found and mended, but the supply term is still open.
 
 - The comparator's input pair and threshold pair shared one tail. With 400 mV between the plates the far device of each pair was off, so the trip compared one plate with one tap and took the plates' common mode at twice its value. Its resistor loads set an operating point that followed the supply and the res corner.
   The preamplifier now compares each plate with its own tap in a degenerated pair with a tail of its own, so both pairs sit near zero differential at the trip and the common mode cancels (bench ``strongarm``: 0.04 to 0.22 mV of trip shift between 1.62 V and 1.98 V, 0.24 mV for 20 mV of plate common mode).
 - The output chopper used minimum switches. At ss, 1.62 V, -20 C the effective integrating capacitance of the replica (bench ``replica_trip``) was 27% above its tt value against the MIM's 11.5%. The chopper switches are now as wide as the precharge gates, which brings it to 20%.
 - The DAC ran out of range at ss and 85 C. See the segmented DAC below.
 
-The remaining 8% between the replica's effective capacitance and the MIM at ss, -20 C is not explained yet. It is inside the trim window on the schematic runs listed in the run log.
+The remaining 8% between the replica's effective capacitance and the MIM at ss, -20 C is not explained yet.
+With all three changes the trim on the extracted core at tt still falls from 1007.4 kHz at 1.62 V to 973.3 kHz at 1.98 V, and slow at 1.98 V gives 976.5 kHz against 1022 to 1061 kHz at 1.62 V, so most of the difference between the slow and fast corners follows the supply and lies outside the comparator.
 
 Segmented DAC range
 -------------------
@@ -168,4 +169,4 @@ On the extracted core the trimmed cutoff at slow sits about 4% above tt, and wit
 - C_rep at 43 and 42 units: slow, -20 C samples 1022.1 to 1061.2 kHz, three over 1050 kHz, while fast, -20 C reached down to 962.6 kHz (the CI run of this landing).
 - One more unit off C_rep moves the trip by about 1.2%, which would only just bring slow, -20 C under 1050 kHz and would put more of the fast, -20 C samples onto code 0, where the DAC range ends (four of eight are there now). The DAC range and the replica term have to move together, which this landing did not do.
 
-The cause is the replica's effective capacitance, which moves 5 to 8% more than the MIM between tt and the slow and fast corners (continuous-trip table in the run log). It is not isolated yet, and fc_high and fc_low stay in signoff/pending.
+The trimmed cutoff falls by about 3.4% from 1.62 V to 1.98 V at tt, and slow at 1.98 V trims to 976.5 kHz, so the supply term (LR2) accounts for most of the excess at slow, which runs at 1.62 V. Its cause is not isolated yet, and fc_high and fc_low stay in signoff/pending.

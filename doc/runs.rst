@@ -30,7 +30,15 @@ Supply term (LR2)
 
 Trim at tt on the schematic, first landing's comparator and the new common-mode loops (an earlier state): 1019.2 kHz at 1.62 V (code 15), 1031.2 kHz at 1.80 V (code 15), 998.8 kHz at 1.98 V (code 13), while the untrimmed cutoff rose from 1038.7 to 1061.4 kHz.
 Bench ``strongarm`` with the new comparator: the trip moves 0.035 mV at tt, 0.044 mV at slow and 0.22 mV at fast between 1.62 V and 1.98 V, and 0.24 mV for 20 mV of plate common mode.
-The trim at both supply ends with the new comparator was not rerun in this landing.
+The trim with the landed design, extracted core, nominal devices (`--at vdd=1.62,1.98`):
+
+| Corner | Supply | Code | fc_high (kHz) | Untrimmed fc_high (kHz) |
+|---|---|---|---|---|
+| tt | 1.62 V | 14 | 1007.4 | 1047.4 |
+| tt | 1.98 V | 11 | 973.3 | 1082.3 |
+| slow, -20 C | 1.98 V | 11 | 976.5 | 1085.4 |
+
+The comparator no longer moves with the supply, but the trim still does, by about -3.4% from 1.62 V to 1.98 V at tt, so the supply term has a cause outside the comparator.
 
 Continuous trip (bench ``replica_trip``, schematic)
 ---------------------------------------------------
