@@ -37,6 +37,7 @@ The figures below come from the CI run of this landing (`make test` on a clean c
 The trim rows (fc_high, fc_low, dc_gain, atten_3fc) ran at each corner at -20 C and 85 C on eight fixed-seed mismatch samples, 48 runs in all, and the loop rows at each corner at both temperature ends.
 Figures marked extracted come from the drawn core's extracted netlist (capacitance only), with the comparator, DAC, bias and logic boundary as schematic; figures marked schematic come from the transistor-level schematic, whose drawn cells no longer carry wire estimates.
 The Verilog-A model is not built, so no figure comes from the model.
+The run's spec/values.csv labels every figure schematic, because a configuration of kind models does not know which netlist a command bench includes; the benches marked extracted print core_extracted = 1 in each run's log.
 The range gives the least and greatest value over the runs of the row.
 
 | Row | Limit | Result | Worst at | Status |
@@ -52,7 +53,7 @@ The range gives the least and greatest value over the runs of the row.
 | idd, supply current at tt | at most 1.4 mA | 0.669 mA | tt | met (schematic, from a transient) |
 | function_tt, gain at 1 MHz against 100 kHz | -3.73 to -2.42 dB | -3.388 dB | tt | met (schematic) |
 | function, the same at every corner | -3.73 to -2.42 dB | -3.429 to -3.094 dB | fast | met (schematic) |
-| cmfb_pm, common-mode loop on N1 | at least 45 degrees | 75.98 to 79.98 degrees | fast, -20 C | met (schematic) |
+| cmfb_pm, common-mode loop on N1 | at least 45 degrees | 76.21 to 79.98 degrees | fast | met (schematic) |
 | startup, common-mode error 5 us after the ramp | 0 to 50 mV | 1.54 to 1.61 mV | fast | met (schematic) |
 | cmfb_pm_nl, cmfb_pm_n3 (project rows) | at least 45 degrees | 61.7 to 69.6 degrees | fast, -20 C | met (schematic) |
 | cmfb_pm_replica_integrate, cmfb_pm_replica_short (project rows) | at least 45 degrees | 49.6 to 61.0 degrees | fast, -20 C | met (schematic) |
