@@ -6,6 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: build
 
 include rtl/rtl.mk
+include flow/flow.mk
 
 pytest:
 	$(PYTHON) -m pytest -q tests

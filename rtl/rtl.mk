@@ -26,3 +26,11 @@ logic-cases: build/trim_cases.vvp
 build/trim_cases.vvp: $(TRIM_CASES) rtl/croleap_trim.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -Wno-timescale -o $@ -s trim_cal_restart_tb $^
+
+# LOGIC BENCH
+# The closed-loop bench and the reset test outside signoff, built in build/logic.
+.PHONY: logic-bench
+
+logic-bench:
+	mkdir -p build/logic
+	SIGNOFF_DIR=build/logic $(PYTHON) benches/logic.py
