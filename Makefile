@@ -7,6 +7,8 @@ all: build
 
 include rtl/rtl.mk
 include flow/flow.mk
+include model/model.mk
+include doc/doc.mk
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -116,7 +116,7 @@ wrdata {record} capacitor threshold signal tune
 
 
 def dc_gm(run, vtune):
-    """Gm of a lone gm_cell at one vtune, outputs held at VREF."""
+    """Gm of a lone gm_cell at one vtune, outputs held together."""
     half = GM_DRIVE / 2
     deck = f"""Croleap gm_cell dc Gm at vtune {vtune:.6f} V
 {run.includes(logic=False)}
@@ -125,15 +125,17 @@ def dc_gm(run, vtune):
 vtune vtune 0 {vtune:.9g}
 
 * INPUT AND OUTPUT
+* A 0 V source across the outputs leaves their common mode to the cell's own loop. Sources from
+* each output to VREF would push the loop's error current through VREF's 1 kOhm and move the input
+* common mode, and Gm at a fixed vtune moves about 0.44% a mV with it.
 vip inp vref 0
 ein inn vref inp vref -1
-vop outp vref 0
-von outn vref 0
+vod outp outn 0
 Xcell inp inn outp outn vtune vref vbn vbp vdd 0 gm_cell
 
 .control
 dc vip {-half:.6g} {half:.6g} {half:.6g}
-let current = (i(vop) - i(von)) / 2
+let current = i(vod)
 let gm_dc_us = (current[2] - current[0]) / {2 * GM_DRIVE:.6g} * 1e6
 echo "gm_dc_us = $&gm_dc_us"
 .endc

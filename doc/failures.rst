@@ -169,7 +169,22 @@ On the extracted core the trimmed cutoff at slow sits about 4% above tt, and wit
 - C_rep at 43 and 42 units: slow, -20 C samples 1022.1 to 1061.2 kHz, three over 1050 kHz, while fast, -20 C reached down to 962.6 kHz (the CI run of this landing).
 - One more unit off C_rep moves the trip by about 1.2%, which would only just bring slow, -20 C under 1050 kHz and would put more of the fast, -20 C samples onto code 0, where the DAC range ends (four of eight are there now). The DAC range and the replica term have to move together, which this landing did not do.
 
-The trimmed cutoff falls by about 3.4% from 1.62 V to 1.98 V at tt, and slow at 1.98 V trims to 976.5 kHz, so the supply term (LR2) accounts for most of the excess at slow, which runs at 1.62 V. Its cause is not isolated yet, and fc_high and fc_low stay in signoff/pending.
+The third attempt looked for the cause before moving C_rep again. It used the schematic replica (bench ``replica_trip``) and the cell's Gm against code (bench ``gm_code``), and the tables are in the run log under "Supply and corner terms, continuous".
+
+- The bench's lone-cell Gm was 11 to 14% high. The bench held the outputs with sources to VREF, which moved VREF's level, so its cap_eff figures were high too. The bench now holds the outputs together.
+- About a third of the -3.4% supply term was quantisation. The Gm at which the replica trips falls by 2.0% from 1.62 V to 1.98 V at tt, while the Gm at every code rises by 3.2%.
+- The replica follows its own MIM array closely. With the corrected bench, cap_eff is 17.3% above tt at slow and 13.7% below at fast. The array alone moves by +15.6% and -14.3%, not by the ±11.5% of the area term, because its perimeter term moves too.
+- The jumps at the start of integration and at the chop are about 1.8% of cap_eff at slow and 1.0% at fast.
+- The filter's nodes move less than the MIM. N1 with its cells moves by +12.8% and -11.6% (bench ``model``, extracted core), because about 15% of each node is wiring and device capacitance. The extracted replica has a similar share, so the composition of the capacitances does not explain the 4% on its own.
+- None of these changes the difference between corners by more than 0.7%:
+  - narrower CMFB sense devices;
+  - wider input switches;
+  - capacitors on the input taps;
+  - Gm taken at 50 mV;
+  - precharging the cell outputs with the plates.
+- The integration window is short of 2T by less than 1 ns at every corner.
+
+The spread over the 48 runs (961.3 to 1061.2 kHz) is wider than the ±5% window, so no value of C_rep centres it. fc_high and fc_low stay in signoff/pending with their best figures after three recorded attempts. A mend must make the replica's charge follow the filter's node capacitance at every corner. The experiments above did not find such a change.
 
 Tone runs too long on the extracted core
 ----------------------------------------

@@ -40,8 +40,62 @@ The trim with the landed design, extracted core, nominal devices (`--at vdd=1.62
 
 The comparator no longer moves with the supply, but the trim still does, by about -3.4% from 1.62 V to 1.98 V at tt, so the supply term has a cause outside the comparator.
 
-Continuous trip (bench ``replica_trip``, schematic)
----------------------------------------------------
+Supply and corner terms, continuous
+-----------------------------------
+
+Bench ``gm_code`` at tt, schematic, `--at vdd=1.62,1.98`: the Gm at each code rises by 3.14 to 3.30% from 1.62 V to 1.98 V (48.65 to 50.18 uS at code 16).
+
+Bench ``replica_trip`` used to hold the lone cell's outputs with a source from each output to VREF.
+The cell's common-mode error current then flowed through VREF's 1 kOhm and moved the input common mode by tens of mV, and at a fixed vtune the Gm moves about 0.44% a mV of input common mode (ngspice operating points of the replica in its integrating phase, tt).
+The Gm at the trip came out 11 to 14% high, and so did cap_eff in the earlier table below.
+The outputs are now held together by one 0 V source, so the cell's own loop keeps their common mode.
+The corrected bench, schematic, nominal devices, landed design:
+
+| Corner | Supply | vtune at trip (V) | Gm at trip (uS) | cap_eff (pF) |
+|---|---|---|---|---|
+| tt | 1.62 V | 1.1826 | 41.66 | 5.222 |
+| tt | 1.98 V | 1.1756 | 40.84 | 5.116 |
+| slow | 1.62 V | 1.1585 | 48.28 | 6.063 |
+| slow | 1.98 V | 1.1501 | 46.89 | 5.875 |
+| fast | 1.62 V | 1.2165 | 36.23 | 4.536 |
+| fast | 1.98 V | 1.2093 | 35.61 | 4.461 |
+
+Between 1.62 V and 1.98 V the trip Gm falls by 2.0% at tt and 2.9% at slow.
+The extracted trims at tt fell by 3.4% (1007.4 to 973.3 kHz at codes 14 and 11), so about a third of that came from where each run landed inside a step.
+Against tt at 1.80 V (about 5.17 pF), cap_eff is 17.3% higher at slow and 13.7% lower at fast.
+C_rep's own MIM array (an AC run of crep_array alone) is 4.509 pF at tt, 5.215 pF at slow (+15.6%) and 3.866 pF at fast (-14.3%), because the unit's perimeter term moves with the area term.
+So the replica follows its MIM within +1.5% at slow and +0.7% at fast, and most of that is the transition jumps below.
+The filter's node capacitances with their cells (bench ``model``, extracted core) move less: N1 is 7.522, 8.484 and 6.651 pF at tt, slow and fast (+12.8% and -11.6%).
+About 15% of each node is wiring and device capacitance that does not follow the MIM corner.
+In the extracted replica a similar share is wiring (about 0.40 pF), the comparator's inputs (0.26 pF, measured by removing it) and the CMFB sense gates (0.15 pF).
+These shares do not explain the 4% between slow and tt either.
+
+The ramp at the comparison nearest the trip was split into a steady slope and the jumps at the start of integration and at the chop.
+The figures are in percent of V_th, with the old bench's Gm, so only the differences between corners count.
+
+| Corner | Start | Chop | Precharge short of -V_th/2 |
+|---|---|---|---|
+| tt | +5.85% | -2.11% | +0.22% |
+| slow | +4.34% | -3.36% | +1.21% |
+| fast | +6.47% | -1.69% | +0.18% |
+
+The jumps at the transitions account for about 1.8% of the excess at slow and 1.0% at fast.
+The steady slope accounts for the rest, about +3.5% at slow and -2.5% at fast against the MIM.
+Experiments on a copy of the replica, each at tt, slow and fast with the old bench (none of them is in the design):
+
+| Change | cap_eff tt / slow / fast (pF) | slow against tt |
+|---|---|---|
+| none | 5.828 / 7.008 / 4.917 | 1.203 |
+| CMFB sense devices of the replica a quarter as wide | 5.689 / 6.835 / 4.786 | 1.201 |
+| Gm taken at 50 mV instead of 2 mV | 5.891 / 7.059 / 4.981 | 1.198 |
+| input chopper switches four times wider | 5.813 / 6.970 / 4.913 | 1.199 |
+| 4 pF MIM on each input tap | 5.827 / 7.007 / 4.917 | 1.202 |
+| cell outputs precharged with the plates, output short removed | 6.119 / 7.318 / 5.184 | 1.196 |
+
+The last change removed the jump at the start at tt and fast, but not the difference between corners.
+
+Continuous trip (bench ``replica_trip``, schematic, before its Gm was corrected)
+--------------------------------------------------------------------------------
 
 The replica and comparator load alone, vtune swept; cap_eff is the integrating capacitance that the trip implies from the cell's .dc Gm at that vtune.
 C_rep at 45 units a half (an earlier state).
