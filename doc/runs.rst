@@ -70,6 +70,20 @@ About 15% of each node is wiring and device capacitance that does not follow the
 In the extracted replica a similar share is wiring (about 0.40 pF), the comparator's inputs (0.26 pF, measured by removing it) and the CMFB sense gates (0.15 pF).
 These shares do not explain the 4% between slow and tt either.
 
+The same quantities on the schematic, with the trim's cutoff made continuous as fc16 x (Gm at the trip) / (Gm at code 16) from the trim bench's untrimmed cutoff, bench ``gm_code`` and the corrected bench ``replica_trip``:
+
+| Corner | fc at code 16 (kHz) | Gm at code 16 (uS) | Gm at the trip (uS) | Continuous trim (kHz) | Trim bench (code, kHz) |
+|---|---|---|---|---|---|
+| tt | 1151.2 | 49.49 | 41.25 | 959.5 | 8, 951.5 |
+| slow | 1118.7 | 55.11 | 48.28 | 980.1 | 10, 976.0 |
+| fast | 1167.0 | 43.40 | 35.61 | 957.7 | 7, 947.6 |
+
+On the schematic the continuous trim is 2.1% above tt at slow and 0.2% below at fast.
+Half of slow's excess is the supply term, since slow runs at 1.62 V.
+At tt and vtune = 1.18 V the plates' capacitance from an AC run in the integrating phase is 5.452 pF at 1.62 V and 5.444 pF at 1.98 V.
+The capacitance that the ramp's steady slope implies falls from 5.440 to 5.371 pF, and the jumps at the start and the chop give 0.87% more swing at 1.98 V.
+So the supply term comes from the replica's behaviour during the ramp, not from its capacitance.
+
 The ramp at the comparison nearest the trip was split into a steady slope and the jumps at the start of integration and at the chop.
 The figures are in percent of V_th, with the old bench's Gm, so only the differences between corners count.
 
