@@ -313,9 +313,10 @@ Unmet rows, as signoff/pending lists them:
 
 .. figures: previous CI run, to be replaced
 
-The trimmed cutoff at slow sits about 4% above tt.
-Runs outside CI trace this to the replica, whose effective integrating capacitance is 20% above its tt value at slow and 16% below it at fast, against the MIM's +11.5% and -11% (run log, section Supply and corner terms, continuous).
-The likeliest cause is the cell's settling after each chop, and it is not mended (design failures, section Cutoff high at slow, -20 C).
+The trimmed cutoff at slow sits about 4% above tt on the extracted core.
+Runs outside CI split it into a supply term, which is about half of it on the schematic, and a replica term (run log, section Supply and corner terms, continuous).
+The replica follows its own MIM array within 1.5%, while the filter's nodes, of which about 15% is wiring and device capacitance, move less than the MIM.
+Neither term is mended (design failures, section Cutoff high at slow, -20 C).
 At fast, -20 C four of the eight searches end at code 0 (code_at_rail = 1), with fc_high from 962.6 to 986.5 kHz there.
 
 The logic bench and the reset test were run outside CI with `make logic-bench`: no failure in 22,672 checks of the closed-loop bench and no unknown output in 391 checks of the reset test.
@@ -403,9 +404,7 @@ When to trim
 ~~~~~~~~~~~~
 
 - After every power-up, with CAL held high until VDD, VREF and IREF have settled.
-- After a change of temperature. The trimmed cutoff drifts by **[drift per degree: to be filled from the model's drift record]** after a trim, so the trim must be run again before the drift uses up the margin to ±5%.
-
-.. drift: placeholder, to be filled from the model's drift record (make model-drift, drift.csv), which holds the code found at 27 C while the block runs follow the temperature
+- After a change of temperature. With the code held, the cutoff falls by about 0.3% a degree below 27 C and 0.24% a degree above it, in both ranges (model, `make model-drift` at tt with the code 12 found at 27 C, run log, section Records from the model). A trim that ends 2% inside the window therefore holds ±5% over about 10 C, so the trim must be run again after any larger change of temperature.
 
 - After a change of supply. At a held code the unit Gm, and with it the cutoff, rises by 3.1 to 3.3% from 1.62 V to 1.98 V at tt (bench gm_code, schematic, run log, section Supply and corner terms, continuous).
 

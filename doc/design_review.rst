@@ -91,8 +91,8 @@ Second review
    * - SR3
      - Power-up with CAL low never trims the filter, and the registers can wake in hold with any code.
      - medium
-     - The pin table and datasheet state that CAL must be high from power-up until 5 us after VDD, VREF and IREF settle, for at least three CLK periods, before it falls.
-     - The minimum CAL pulse is to be checked in the self-checking logic bench, which is not built yet and is listed in signoff/pending.
+     - The pin table and datasheet state that CAL must be high from power-up until 5 us after VDD, VREF and IREF settle, and glitch-free, before it falls. The logic needs no minimum width, because CAL sets the synchroniser and resets every register asynchronously.
+     - Logic bench ``logic`` (row logic_bench): CAL pulses of 1 to 1500 ns after every edge of a search and in hold each reset to code 10000 and give the right code. The reset test in Icarus (row logic_reset) starts every input and register unknown.
 
 Review of the first landing
 ---------------------------

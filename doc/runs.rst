@@ -185,9 +185,40 @@ Crossings, extracted core
 
 Every crossing is inside the window on nominal devices, but ff, 1.98 V, -20 C with res and cap high sits 0.7% above its lower edge, so its samples may miss.
 
+Records from the model
+----------------------
+
+`make model-records`, with the Verilog-A model's parameters from bench ``model`` (trim, block runs and the extracted core's netlist) at each corner, nominal devices.
+Bench ``model`` at each corner:
+
+| Corner | Code | Model (kHz) | Transistors (kHz) | Error | Low range error |
+|---|---|---|---|---|---|
+| tt | 12 | 978.36 | 982.51 | 0.42% | 0.30% |
+| slow | 16 | 1043.78 | 1047.94 | 0.40% | 0.28% |
+| fast | 12 | 980.70 | 985.17 | 0.45% | 0.33% |
+
+The first version of the bench took the cell's Gm and the bank switches from the schematic and was about 1.2% off. The kit bins the drawn 5 um fingers apart from an 80 um device, and the drawn switches share their diffusions, so the bench now cuts one cell (gl2) and the switches out of the extracted core.
+
+Cutoff against code (model, high range): 736.9 to 1463.8 kHz at tt, 710.9 to 1477.7 kHz at slow and 738.7 to 1466.7 kHz at fast for codes 0 to 31; the low range is 0.502 to 0.505 of the high range.
+Codes away from the trim code rely on the two-point fit of the Gm law, which gives 34.4 uS at code 0 where a block run gives 33.4 uS.
+
+Group delay at tt and code 12 (model): 326.5 ns at low frequency and 449.8 ns at its peak at 803 kHz in the high range, 644.1 ns and 880.3 ns at 403 kHz in the low range.
+
+Drift after a trim (model, tt, code 12 found at 27 C held while the block runs follow the temperature):
+
+| Temperature | fc_high (kHz) | Against 27 C | Transistors (kHz) |
+|---|---|---|---|
+| -20 C | 1115.6 | +13.9% | 1120.1 |
+| 0 C | 1053.4 | +7.5% | 1057.7 |
+| 27 C | 979.5 | 0 | 982.5 |
+| 50 C | 924.1 | -5.7% | 926.9 |
+| 85 C | 850.8 | -13.1% | 853.5 |
+
+The low range follows within 0.1%, and the model stays within 0.45% of the transistors over the whole span.
+
 Runs not made
 -------------
 
 - The crossings were run on nominal devices only, not on the fixed-seed samples.
 - The fixed-seed samples of the trim were run only in CI.
-- Make targets `review-runs` and `gm-code-plot` were not rerun after the last change to the DAC unit, so doc/gm_code.png shows the first landing's linear DAC.
+- Make target `review-runs` was not rerun after the last change to the DAC unit. `gm-code-plot` was rerun in this landing.

@@ -93,7 +93,7 @@ On a clean clone, .ci/run took about 65 minutes of wall time on 8 cores in the C
 | TRIM[4:0] | digital out | trim code |
 
 A search takes 27 CLK periods (13.5 us) from the falling edge of CAL, and TRIM then holds until CAL is raised again.
-CAL must be high from power-up until 5 us after VDD, VREF and IREF have settled, for at least three CLK periods, and only then fall.
+CAL must be high from power-up until 5 us after VDD, VREF and IREF have settled, and only then fall. The logic needs no minimum CAL width, so a glitch on CAL restarts the trim.
 With CAL low at power-up the registers wake in an arbitrary state and the filter is not trimmed.
 A CAL pulse during a search restarts it from code 10000.
 A clock that stops during a search spoils that search, and a new CAL pulse is needed once the clock runs again.
@@ -108,11 +108,19 @@ An input common mode outside VREF ± 10 mV moves the DC gain (about 0.3 dB at ±
 
 `make test` builds everything from source, runs the Python tests and then `signoff run` on every configuration in signoff/. This is the test command that CI runs (.ci/run).
 
+`make logic-bench` runs the closed-loop logic bench in Verilator and the reset test in Icarus outside signoff.
+
+`make flow` takes the trim logic through the stock sky130_fd_sc_hd OpenROAD flow into build/flow, and `make trim-logic-plot` draws its routed layout.
+
+`make model-records` takes the Verilog-A model's parameters from bench `model` at each corner and writes the records that are too long for CI into build/review/model: cutoff against code, group delay and the drift after a trim.
+
+`make gm-code-plot`, `make trim-search-plot`, `make layout-plot` and `make model-plots` remake the datasheet's pictures.
+
 `python3 cells/cap_arrays.py` writes the capacitor arrays (cells/cap_bank_n1.spice, cap_bank_nl.spice, cap_bank_n3.spice and crep_array.spice) from their unit counts.
 
 ## Tools
 
-The project needs these tools on the PATH: ngspice 45 (with d_cosim and vlnggen), Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout, make and a C++ compiler, Python 3 with numpy, scipy, pytest, matplotlib and the klayout module, and `signoff`.
+The project needs these tools on the PATH: ngspice 45 (with d_cosim and vlnggen), Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, OpenVAF, Magic, Netgen, KLayout, make and a C++ compiler, Python 3 with numpy, scipy, pytest, matplotlib and the klayout module, and `signoff`.
 `signoff` is the project's sign-off command (`signoff help`).
 Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -125,8 +133,10 @@ The SKY130 PDK is taken from $PDK_ROOT.
 | cells/ | one SPICE subcircuit a block, hand-written, except the capacitor arrays, which cells/cap_arrays.py writes |
 | layout/ | the klayout.db script that draws the core, and the deck of its analog configuration |
 | rtl/ | trim logic (croleap_trim.sv), its d_cosim wrapper and the make rules |
-| benches/ | ngspice decks and command benches |
+| flow/ | configuration, constraints and scripts of the stock OpenROAD flow for the trim logic |
+| model/ | the Verilog-A model (croleap.va) and its make rules |
+| benches/ | ngspice decks and command benches; benches/logic/ holds the logic bench and the reset test |
 | croleap_meas/ | the measurements the benches use (lock-in, cutoff, ladder fit, HD3, noise, phase margin), with tests in tests/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures and the run log |
+| doc/ | datasheet, design review, design failures, the run log and the pictures with their generators |
 | tests/ | pytest tests; tests/cases/ holds inputs the project writes, tests/faults/ the planted faults |
