@@ -122,12 +122,8 @@ Figures
 
 The figures come from the CI run of the landing (`make test`, `signoff run signoff/croleap.toml`) at the three locked corners: tt (1.80 V, 27 C), slow (ss, 1.62 V, -20 C, res and cap high) and fast (ff, 1.98 V, 85 C, res and cap low).
 The trim rows (fc_high, fc_low, dc_gain, atten_3fc) ran at each corner at -20 C and 85 C on eight fixed-seed mismatch samples, 48 runs in all, and the loop rows at each corner at both temperature ends.
-Typical is the tt figure where the run's summary gives one, and a dash where only the range over the runs is summarised.
+Typical is the tt figure, or the median of the 16 runs at tt for the trim rows.
 The run's spec/values.csv labels every figure schematic, because a configuration of kind models does not know which netlist a command bench includes. The benches marked extracted print core_extracted = 1 in each run's log.
-
-.. figures: previous CI run, to be replaced
-.. Every cell of this table is from the CI run of the previous landing (README results). Replace the table
-.. from the spec/values.csv and report of this landing's CI run, and the Run column with that run.
 
 .. list-table:: Figures of both ranges
    :header-rows: 1
@@ -145,50 +141,50 @@ The run's spec/values.csv labels every figure schematic, because a configuration
      - -3 dB cutoff, high range, after trim
      - 950 to 1050 kHz
      - 961.3
-     - –
+     - 994.2 (median at tt)
      - 1061.2
      - extracted
-     - CI (previous), missed on 3 of 48 runs
+     - CI of this landing, missed on 3 of 48 runs
    * - fc_low
      - -3 dB cutoff, low range, after trim
      - 475 to 525 kHz
      - 485.3
-     - –
+     - 500.5 (median at tt)
      - 531.8
      - extracted
-     - CI (previous), missed on 3 of 48 runs
+     - CI of this landing, missed on 3 of 48 runs
    * - dc_gain
      - DC differential gain, the range further from 0 dB
      - -1 to +1 dB
      - -0.174
-     - –
+     - -0.050 (median at tt)
      - +0.033
      - extracted
-     - CI (previous), met
+     - CI of this landing, met
    * - atten_3fc
      - attenuation at 3 fc, high range
      - at least 26 dB
      - 28.48
-     - –
+     - 28.65 (median at tt)
      - 28.94
      - extracted
-     - CI (previous), met
+     - CI of this landing, met
    * - hd3
      - 200 mVpp at 100 kHz, the worse range
      - at most -40 dBc
      - -59.8
-     - –
+     - -50.1
      - -49.5
      - extracted
-     - CI (previous), met, stretch (-46 dBc) met too
+     - CI of this landing, met, stretch (-46 dBc) met too
    * - noise
      - input-referred, 10 kHz to 1 MHz, high range, estimate from .noise at the held code
      - at most 200 uVrms
      - 100.3
-     - –
+     - 125.0
      - 141.5
      - extracted
-     - CI (previous), met, stretch (140 uVrms) missed
+     - CI of this landing, met, stretch (140 uVrms) missed
    * - idd
      - supply current after trim, CLK running, from a transient
      - at most 1.4 mA
@@ -196,7 +192,7 @@ The run's spec/values.csv labels every figure schematic, because a configuration
      - 0.669
      - –
      - schematic
-     - CI (previous), met, tt only
+     - CI of this landing, met, tt only
    * - function_tt, function
      - whole circuit from power-up through the trim logic, gain at 1 MHz against 100 kHz, high range
      - -3.73 to -2.42 dB
@@ -204,55 +200,55 @@ The run's spec/values.csv labels every figure schematic, because a configuration
      - -3.388
      - -3.094
      - schematic
-     - CI (previous), met
+     - CI of this landing, met
    * - startup
      - common-mode error of any node 5 us after the supply ramp
      - 0 to 50 mV
      - 1.54
-     - –
+     - 1.54
      - 1.61
      - schematic
-     - CI (previous), met
+     - CI of this landing, met
    * - cmfb_pm
      - phase margin, common-mode loop on N1
      - at least 45 deg
      - 76.21
-     - –
+     - 78.2
      - 79.98
      - schematic
-     - CI (previous), met
+     - CI of this landing, met
    * - cmfb_pm_nl, cmfb_pm_n3
      - phase margin, loops on NL and N3
      - at least 45 deg
      - 61.7
-     - –
+     - 66.3 / 66.0
      - 69.6
      - schematic
-     - CI (previous), met
+     - CI of this landing, met
    * - cmfb_pm_replica_integrate, cmfb_pm_replica_short
      - phase margin, replica loop while integrating and while shorted
      - at least 45 deg
      - 49.6
-     - –
+     - 55.6 / 56.3
      - 61.0
      - schematic
-     - CI (previous), met
+     - CI of this landing, met
    * - bias_follower_pm
      - phase margin, follower that makes vs_rep, DAC codes 0 and 31
      - at least 45 deg
      - 64.7
-     - –
+     - 66.8
      - 71.3
      - schematic
-     - CI (previous), met
+     - CI of this landing, met
    * - bank_switch
      - N1 bank switches, low range, differential
      - at most 200 Ohm
      - 36.9
-     - –
+     - 90.9
      - 182.3
      - schematic
-     - CI (previous), met
+     - CI of this landing, met
    * - dc_gain_cm_high, dc_gain_cm_low
      - DC gain with the input common mode at VREF + 10 mV and VREF - 10 mV, tt
      - -1 to +1 dB
@@ -260,58 +256,69 @@ The run's spec/values.csv labels every figure schematic, because a configuration
      - –
      - +0.295
      - extracted
-     - CI (previous), met
+     - CI of this landing, met
    * - fc_duty45, fc_duty55
      - fc_high after a trim at 45% and 55% CLK duty, tt, two samples
      - 950 to 1050 kHz
      - 986.2
-     - –
+     - 996.1
      - 1005.9
      - extracted
-     - CI (previous), met
+     - CI of this landing, met
    * - model_fc
-     - cutoff of the Verilog-A model against the transistors, same corner and code
+     - cutoff of the Verilog-A model against the transistors, same corner and code, high range
      - at most 3%
-     - –
-     - –
-     - –
-     - model
-     - not built in the previous CI run
+     - 0.40
+     - 0.42
+     - 0.45
+     - model against extracted
+     - CI of this landing, met
+   * - model_cl_c1
+     - CL/C1 of the node capacitances that the model reads, high range
+     - 1.89 to 2.05
+     - 1.943
+     - 1.965
+     - 1.985
+     - extracted
+     - CI of this landing, met
    * - logic_bench
      - failed checks of the closed-loop trim bench (RTL in Verilator with a behavioural replica)
      - 0
-     - –
-     - –
-     - –
+     - 0
+     - 0
+     - 0
      - RTL
-     - not built in the previous CI run
+     - CI of this landing, met
    * - logic_reset
      - unknown outputs after reset (Icarus)
      - 0
-     - –
-     - –
-     - –
+     - 0
+     - 0
+     - 0
      - RTL
-     - not built in the previous CI run
-   * - flow_route, flow slack rows
-     - routing violations, setup and hold slack at the flow's slow and fast corners, 5% derate
-     - 0 violations, slack at least 0 ns
-     - –
-     - –
-     - –
+     - CI of this landing, met
+   * - flow_route
+     - routing violations of the trim logic in the stock sky130_fd_sc_hd flow
+     - 0
+     - 0
+     - 0
+     - 0
      - routed logic
-     - not built in the previous CI run
+     - CI of this landing, met
+   * - flow slack rows
+     - worst setup and hold slack, slow and fast Liberty one at a time, 5% derate
+     - at least 0 ns
+     - 0.122 (hold, fast)
+     - –
+     - 9.905 (setup, fast)
+     - routed logic
+     - CI of this landing, met (setup 9.794 and hold 0.389 ns at slow)
 
 Unmet rows, as signoff/pending lists them:
 
-.. figures: previous CI run, to be replaced
-
 - fc_high misses at slow, -20 C on 3 of 8 samples, with 1061.2 kHz against 1050 kHz. Every other run lies within 961.3 to 1042.9 kHz.
 - fc_low misses on the same samples, with 531.8 kHz against 525 kHz. The low range follows the high range within 0.5%.
-- model_fc has no figure, because the Verilog-A model was not built in the previous CI run.
 - noise_stretch misses at fast by 1.5 uVrms. It is a stretch goal and gates nothing.
-
-.. figures: previous CI run, to be replaced
 
 The trimmed cutoff at slow sits about 4% above tt on the extracted core.
 Runs outside CI split it into a supply term, which is about half of it on the schematic, and a replica term (run log, section Supply and corner terms, continuous).
@@ -319,7 +326,7 @@ The replica follows its own MIM array within 1.5%, while the filter's nodes, of 
 Neither term is mended (design failures, section Cutoff high at slow, -20 C).
 At fast, -20 C four of the eight searches end at code 0 (code_at_rail = 1), with fc_high from 962.6 to 986.5 kHz there.
 
-The logic bench and the reset test were run outside CI with `make logic-bench`: no failure in 22,672 checks of the closed-loop bench and no unknown output in 391 checks of the reset test.
+The logic bench and the reset test ran in the CI run of this landing (bench logic): no failure in 22,672 checks of the closed-loop bench and no unknown output in 391 checks of the reset test.
 
 Response
 --------
@@ -432,13 +439,13 @@ CAL during a search
   A CAL pulse at any point resets the logic and restarts the search from its falling edge. The logic bench pulses CAL after every edge of a search, in both halves of the period and with widths from 1 ns up.
 
 Stopped clock
-  Every output holds while CLK stands still, in a search and after it. A stop while INTG is high lengthens that integration and clears its trial bit, so the code ends low unless that bit was to be cleared anyway. A stop in any other phase leaves the result right. The next CAL pulse, with the clock running, mends a spoiled search. In the logic bench (behavioural replica whose plates do not leak, `make logic-bench`, outside CI) 20 of 120 stops spoiled the code. Stops were not run on the transistor circuit. Once TRIM holds, CLK can stop for good, as it does in the HD3 runs after the search.
+  Every output holds while CLK stands still, in a search and after it. A stop while INTG is high lengthens that integration and clears its trial bit, so the code ends low unless that bit was to be cleared anyway. A stop in any other phase leaves the result right. The next CAL pulse, with the clock running, mends a spoiled search. In the logic bench (bench logic, RTL with a behavioural replica whose plates do not leak, in CI) 20 of 120 stops spoiled the code. Stops were not run on the transistor circuit. Once TRIM holds, CLK can stop for good, as it does in the HD3 runs after the search.
 
 RANGE change
   The banks switch at once and the code is kept. The settling of the output after a change was not simulated.
 
 Input common mode out of range
-  The limits hold for an input common mode within VREF ± 10 mV (rows dc_gain_cm_high and dc_gain_cm_low, extracted). A cell's Gm follows its input common mode at about -0.4% a mV, and only the input cell sees the mixer's common mode, so the DC gain moves with it. The cases at VREF ± 100 mV are run by benches trim_cm_high_reported and trim_cm_low_reported (schematic, `make review-runs`) and reported only.
+  The limits hold for an input common mode within VREF ± 10 mV (rows dc_gain_cm_high and dc_gain_cm_low, extracted). At a fixed vtune a cell's Gm follows its input common mode at about -0.4% a mV (run log, section Supply and corner terms, continuous), and only the input cell sees the mixer's common mode, so the DC gain moves with it. The cases at VREF ± 100 mV are run by benches trim_cm_high_reported and trim_cm_low_reported (schematic, `make review-runs`) and reported only.
 
 Code at a rail
   A search that ends at code 0 or 31 prints code_at_rail = 1 in the trim benches, because the Gm needed may lie beyond the DAC range and the cutoff may be short of its target. This happens at fast, -20 C (see Figures).
@@ -451,9 +458,8 @@ Layout
 
 The core drawn by layout/croleap_core.py (written by doc/plot_layout.py, `make layout-plot`).
 
-.. figures: previous CI run, to be replaced
 
-Its area is 161,390 um2 (about 483 by 335 um) in the CI run of the previous landing.
+Its area is 161,390 um2 (about 483 by 335 um) in the CI run of this landing.
 
 .. image:: trim_logic_layout.png
    :alt: Routed trim logic

@@ -185,6 +185,13 @@ Crossings, extracted core
 
 Every crossing is inside the window on nominal devices, but ff, 1.98 V, -20 C with res and cap high sits 0.7% above its lower edge, so its samples may miss.
 
+Trim search time
+----------------
+
+The search deck of bench ``trim`` at tt on the extracted core, run three ways side by side with ngspice on one thread each, while other runs shared the machine (wall time): 422 s as in CI, 384 s with a 20 ns largest step instead of 5 ns, and 264 s with reltol = 1e-3 instead of the configuration's 1e-4.
+All three found code 12 with the same vtune to five digits.
+The looser reltol was not taken, because the search decides on overdrives of a few mV (one decision at 1.8 mV in the trim record at tt), and one run at one corner does not show that it keeps them.
+
 Records from the model
 ----------------------
 

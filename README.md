@@ -36,7 +36,7 @@ The core (the Gm cells with their common-mode amplifiers, the replica with its c
 The figures below come from the CI run of this landing (`make test` on a clean clone, `signoff run signoff/croleap.toml`), at the corners tt (1.80 V, 27 C), slow (ss, 1.62 V, -20 C, res and cap high) and fast (ff, 1.98 V, 85 C, res and cap low).
 The trim rows (fc_high, fc_low, dc_gain, atten_3fc) ran at each corner at -20 C and 85 C on eight fixed-seed mismatch samples, 48 runs in all, and the loop rows at each corner at both temperature ends.
 Figures marked extracted come from the drawn core's extracted netlist (capacitance only), with the comparator, DAC, bias and logic boundary as schematic; figures marked schematic come from the transistor-level schematic, whose drawn cells no longer carry wire estimates.
-The Verilog-A model is not built, so no figure comes from the model.
+The model rows compare the Verilog-A model (model/croleap.va), with its parameters from block runs at the same corner, against the extracted core. The logic rows come from RTL benches and the routed logic.
 The run's spec/values.csv labels every figure schematic, because a configuration of kind models does not know which netlist a command bench includes; the benches marked extracted print core_extracted = 1 in each run's log.
 The range gives the least and greatest value over the runs of the row.
 
@@ -61,10 +61,17 @@ The range gives the least and greatest value over the runs of the row.
 | bank_switch (project row) | at most 200 Ohm | 36.9 to 182.3 Ohm | slow, -20 C | met (schematic) |
 | dc_gain_cm_high / dc_gain_cm_low, input at VREF ± 10 mV (project rows) | -1 to +1 dB | -0.420 / +0.295 dB | tt | met (extracted) |
 | fc_duty45 / fc_duty55, trim at 45% and 55% duty (project rows) | 950 to 1050 kHz | 986.2 to 1005.9 kHz | tt, 2 samples | met (extracted) |
-| model_fc, logic_bench, logic_reset, flow rows | | not built | | pending |
+| model_fc, model against transistors, high range | 0 to 3% | 0.40 to 0.45% | fast | met (model against extracted) |
+| model_cl_c1, CL/C1 that the model reads (project row) | 1.89 to 2.05 | 1.943 to 1.985 | fast | met (extracted) |
+| logic_bench, failed checks of the closed-loop logic bench | 0 | 0 | | met (RTL, Verilator) |
+| logic_reset, unknown outputs after CAL | 0 | 0 | | met (RTL, Icarus) |
+| flow_route, routing violations | 0 | 0 | | met (routed logic) |
+| flow_setup_slow / flow_setup_fast | at least 0 ns | 9.79 / 9.91 ns | slow | met (routed logic, 5% derate) |
+| flow_hold_slow / flow_hold_fast | at least 0 ns | 0.389 / 0.122 ns | fast | met (routed logic, 5% derate) |
 
-The trimmed cutoff at slow sits about 4% above tt, and three samples at slow, -20 C leave the window. Runs outside CI show that the trim falls by about 3.4% from 1.62 V to 1.98 V, which accounts for most of it; the cause is open and listed in signoff/pending with the attempts in doc/failures.rst.
+The trimmed cutoff at slow sits about 4% above tt, and three samples at slow, -20 C leave the window. Runs outside CI split this into a supply term (slow runs at 1.62 V), about half of it on the schematic, and a term in the replica against the filter's nodes. Neither is mended after three recorded attempts, so fc_high and fc_low stay in signoff/pending with their best figures (design failures, section Cutoff high at slow, -20 C).
 At fast, -20 C four of the eight searches end at code 0 (code_at_rail = 1), with fc_high from 962.6 to 986.5 kHz there.
+The Verilog-A model is 0.4% low at every corner, because it takes its node capacitances from the netlist and counts wiring to cell-internal nets as to ground.
 The noise figure is an estimate from .noise at the held code, because ngspice has no periodic noise analysis.
 The HD3 tone runs hold CLK low once TRIM holds.
 
@@ -73,10 +80,21 @@ Its area is 161,390 um2 (about 483 by 335 um), from the same CI run.
 
 ![Drawn core](doc/layout.png)
 
-Runs made outside CI, with their commands, are in doc/runs.rst, the review findings with the run that covers each are in doc/design_review.rst, and the design failures are in doc/failures.rst.
+The trim logic goes through the stock sky130_fd_sc_hd OpenROAD flow (flow/) to a routed block of 71 cells and 16 taps on a 50 by 50 um die, timed one corner at a time on the slow and fast Liberty with a 5% derate.
 
-The rows that are not met, and every part of the specification not built yet, are listed in signoff/pending, which CI prints.
-On a clean clone, .ci/run took about 65 minutes of wall time on 8 cores in the CI run of this landing (the `signoff run` of croleap.toml alone 3,864 s), against an aim of 30 minutes. Each of the 48 extracted trim runs takes about 8 minutes with eight runs sharing the machine.
+Four planted faults, each a patch in tests/faults/ applied to a copy, were caught in the same CI run:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| bank_pfet_phase | bank pfet gates on the wrong phase | row bank_switch |
+| chop_early | CHOP raised with INTG in the trim logic | row logic_bench |
+| nl_units | NL's main array ten units short a half | row model_cl_c1, a figure the model reads |
+| replica_plates | C_rep halves drawn with the same plate order | LVS of croleap_core.toml |
+
+The datasheet is doc/datasheet.rst. Runs made outside CI, with their commands, are in the run log, the review findings with the run that covers each are in the design review, and the design failures are in their own notes, all under doc/.
+
+The rows that are not met are listed in signoff/pending, which CI prints.
+On a clean clone, .ci/run took 5,590 s (93 minutes) of wall time on 8 cores in the CI run of this landing, against an aim of 30 minutes. The rows of croleap.toml took 4,542 s, mostly the 48 extracted trim runs of about 8 minutes each, and its three planted faults 1,000 s.
 
 ## Pins
 
