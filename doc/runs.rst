@@ -223,9 +223,21 @@ Drift after a trim (model, tt, code 12 found at 27 C held while the block runs f
 
 The low range follows within 0.1%, and the model stays within 0.45% of the transistors over the whole span.
 
+Crossings on the fixed-seed samples, extracted core
+---------------------------------------------------
+
+`signoff sim signoff/review/crossings.toml trim --corner C --at temp=T -j 3`, the eight fixed-seed samples of the trim rows at each crossing, landed design.
+
+| Crossing | Codes | fc_high (kHz) | fc_low (kHz) | dc_gain (dB) | Outside the window |
+|---|---|---|---|---|---|
+| ss, 1.62 V, -20 C, res and cap low | 3 to 8 | 1006.7 to 1107.6 | 509.9 to 561.3 | -0.197 to +0.004 | fc_high on 5 samples (1055.4 to 1107.6), fc_low on 6 |
+| ff, 1.62 V, 85 C, res and cap low | 14 to 17 | 990.6 to 1046.8 | 500.4 to 528.6 | -0.272 to -0.142 | fc_low on sample 6 (528.6) |
+| ff, 1.98 V, -20 C, res and cap high | 9 to 12 | 950.4 to 991.0 | 477.0 to 497.3 | -0.126 to +0.027 | none; sample 4 at 950.4 kHz |
+
+ss at 1.62 V and -20 C with the passives low trims higher than the locked slow corner with them high. The cutoff there is set by the same replica and supply terms as at slow, -20 C, and it is not mended.
+
 Runs not made
 -------------
 
-- The crossings were run on nominal devices only, not on the fixed-seed samples.
 - The fixed-seed samples of the trim were run only in CI.
 - Make target `review-runs` was not rerun after the last change to the DAC unit. `gm-code-plot` was rerun in this landing.
