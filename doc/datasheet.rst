@@ -319,7 +319,7 @@ Unmet rows, as signoff/pending lists them:
 - fc_high misses at slow, -20 C on 3 of 8 samples, with 1061.2 kHz against 1050 kHz. Every other run lies within 961.3 to 1042.9 kHz.
 - fc_low misses on the same samples, with 531.8 kHz against 525 kHz. The low range follows the high range within 0.5%.
 - noise_stretch misses at fast by 1.5 uVrms. It is a stretch goal and gates nothing.
-- Outside CI, at the crossing ss, 1.62 V, -20 C with res and cap low, fc_high misses on 5 of 8 samples (up to 1107.6 kHz) and fc_low on 6 (run log, section Crossings on the fixed-seed samples).
+- Outside CI, on the extracted core at the crossing ss, 1.62 V, -20 C with res and cap low, fc_high misses on 5 of 8 samples (up to 1107.6 kHz) and fc_low on 6 (run log, section Crossings on the fixed-seed samples).
 
 The trimmed cutoff at slow sits about 4% above tt on the extracted core.
 Runs outside CI split it into a supply term, which is about half of it on the schematic, and a replica term (run log, section Supply and corner terms, continuous).

@@ -186,6 +186,13 @@ The third attempt looked for the cause before moving C_rep again. It used the sc
 
 The spread over the 48 runs (961.3 to 1061.2 kHz) is wider than the ±5% window, so no value of C_rep centres it. fc_high and fc_low stay in signoff/pending with their best figures after three recorded attempts. A mend must make the replica's charge follow the filter's node capacitance at every corner. The experiments above did not find such a change.
 
+Crossing ss, 1.62 V, -20 C with the passives low (open)
+-------------------------------------------------------
+
+On the extracted core the eight fixed-seed samples at this crossing trimmed to 1006.7 to 1107.6 kHz. fc_high missed on 5 of them and fc_low on 6 (run log, section Crossings on the fixed-seed samples).
+The trim is set by the same supply and replica terms as at slow, -20 C, and lands higher here than at the locked slow corner with the passives high.
+It is not mended. The case is listed in signoff/pending.
+
 Tone runs too long on the extracted core
 ----------------------------------------
 

@@ -70,7 +70,7 @@ The range gives the least and greatest value over the runs of the row.
 | flow_hold_slow / flow_hold_fast | at least 0 ns | 0.389 / 0.122 ns | fast | met (routed logic, 5% derate) |
 
 The trimmed cutoff at slow sits about 4% above tt, and three samples at slow, -20 C leave the window. Runs outside CI split this into a supply term (slow runs at 1.62 V), about half of it on the schematic, and a term in the replica against the filter's nodes. Neither is mended after three recorded attempts, so fc_high and fc_low stay in signoff/pending with their best figures (design failures, section Cutoff high at slow, -20 C).
-Outside CI, the crossing ss, 1.62 V, -20 C with res and cap low misses fc_high on 5 of its 8 samples (up to 1107.6 kHz), which is listed in signoff/pending.
+Outside CI (extracted core, run log, section Crossings on the fixed-seed samples), the crossing ss, 1.62 V, -20 C with res and cap low misses fc_high on 5 of its 8 samples (up to 1107.6 kHz), which is listed in signoff/pending.
 At fast, -20 C four of the eight searches end at code 0 (code_at_rail = 1), with fc_high from 962.6 to 986.5 kHz there.
 The Verilog-A model is 0.4% low at every corner, because it takes its node capacitances from the netlist and counts wiring to cell-internal nets as to ground.
 The noise figure is an estimate from .noise at the held code, because ngspice has no periodic noise analysis.
@@ -95,7 +95,7 @@ Four planted faults, each a patch in tests/faults/ applied to a copy, were caugh
 The datasheet is doc/datasheet.rst. Runs made outside CI, with their commands, are in the run log, the review findings with the run that covers each are in the design review, and the design failures are in their own notes, all under doc/.
 
 The rows that are not met are listed in signoff/pending, which CI prints.
-On a clean clone, .ci/run took 5,590 s (93 minutes) of wall time on 8 cores in the CI run of this landing, against an aim of 30 minutes. The rows of croleap.toml took 4,542 s, mostly the 48 extracted trim runs of about 8 minutes each, and its three planted faults 1,000 s.
+On a clean clone, .ci/run took 5,590 s and 5,988 s (93 and 100 minutes) of wall time on 8 cores in the two CI runs of this landing, against an aim of 30 minutes. In the first, the rows of croleap.toml took 4,542 s, mostly the 48 extracted trim runs of about 8 minutes each, and its three planted faults 1,000 s.
 
 ## Pins
 
