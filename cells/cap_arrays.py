@@ -9,8 +9,8 @@ NODES = {
     "nl": {"main": 114, "cm": 10, "bank": 124, "bankcm": 10},
     "n3": {"main": 48, "cm": 10, "bank": 58, "bankcm": 10},
 }
-# units of the two antiparallel halves; one unit less in the second moves the trimmed cutoff by about -1.2%
-REPLICA_UNITS = (43, 42)
+# units of the two antiparallel halves, equal so both plates see the same bottom-plate load; one unit moves the trimmed cutoff by about 1.2%
+REPLICA_UNITS = (42, 42)
 
 SWITCHES = """
 * BANK SWITCHES

@@ -5,22 +5,25 @@
 * pair with its own tail, so both pairs sit at zero differential at the trip
 * and the plates' common mode cancels between them. Drains cross-couple so
 * that qa carries inp and refn, as before.
-xpa1 qa inp sa1 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=5 ad=13.92 as=13.92 pd=96.58 ps=96.58  ;* lvt for tail headroom at ss 1.62 V, 240 um2 for matching
-xpa2 qb refp sa2 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=5 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xpb1 qb inn sb1 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=5 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xpb2 qa refn sb2 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=5 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xra1 sa1 ta vss sky130_fd_pr__res_high_po_0p69 l=100  ;* about 50k, 0.1 V across a pair at balance
-xra2 sa2 ta vss sky130_fd_pr__res_high_po_0p69 l=100
-xrb1 sb1 tb vss sky130_fd_pr__res_high_po_0p69 l=100
-xrb2 sb2 tb vss sky130_fd_pr__res_high_po_0p69 l=100
+* The random offset (16 samples at tt, bench strongarm) was 1.22 mV (sigma)
+* with lvt pairs, 0.69 um resistors and 0.1 V of degeneration, and is 0.64 mV
+* with the sizes below; see the run log, section Comparator offset.
+xpa1 qa inp sa1 vss sky130_fd_pr__nfet_01v8 w=48 l=5 ad=13.92 as=13.92 pd=96.58 ps=96.58  ;* standard Vt, whose mismatch is 0.6 times lvt's at the same 240 um2 of gate
+xpa2 qb refp sa2 vss sky130_fd_pr__nfet_01v8 w=48 l=5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpb1 qb inn sb1 vss sky130_fd_pr__nfet_01v8 w=48 l=5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpb2 qa refn sb2 vss sky130_fd_pr__nfet_01v8 w=48 l=5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xra1 sa1 ta vss sky130_fd_pr__res_high_po_1p41 l=102.3  ;* about 25k, 0.05 V across at balance: half the resistor term, more gain, and the tail keeps its headroom under the standard-Vt sources; less bootstrap raises the plates' load from 223 to 270 fF at tt, which C_rep's units take up
+xra2 sa2 ta vss sky130_fd_pr__res_high_po_1p41 l=102.3
+xrb1 sb1 tb vss sky130_fd_pr__res_high_po_1p41 l=102.3
+xrb2 sb2 tb vss sky130_fd_pr__res_high_po_1p41 l=102.3
 xta ta vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58  ;* about 2.3 uA from vbn, long for output resistance
 xtb tb vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrloada vdd pa vss sky130_fd_pr__res_high_po_0p69 l=500  ;* 0.6 V drop, gain about 3 over the degenerated pairs
-xrloadb vdd pb vss sky130_fd_pr__res_high_po_0p69 l=500
+xrloada vdd pa vss sky130_fd_pr__res_high_po_1p41 l=1022.7  ;* 0.6 V drop as before, 1.41 um wide: four times the area, so half the mismatch of the 0.69 um load; gain 3.1 to 4.3 over the pairs
+xrloadb vdd pb vss sky130_fd_pr__res_high_po_1p41 l=1022.7
 
 * CASCODE BIAS
 xcsrc ncas vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ;* 0.5 uA from vbp
-xcd1 ncas ncas nmid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ;* long, so qa stays 0.2 V above the lvt sources at ff and 85 C
+xcd1 ncas ncas nmid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ;* long, so qa stays well above the pair's sources at ff and 85 C
 xcd2 nmid nmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CASCODES
@@ -32,7 +35,7 @@ xcasb pb ncas qb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 p
 
 * LATCH INPUT PAIR
 * pb drives the dp side, so outp rises when inp wins.
-xlia dp pb tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ;* 16 um2, its offset divided by the preamplifier gain of about 3
+xlia dp pb tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ;* 16 um2, its offset divided by the preamplifier gain of 3.1 to 4.3; a larger pair loads pa and pb so that they do not settle between decisions
 xlib dn pa tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * TAIL

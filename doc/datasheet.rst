@@ -39,7 +39,7 @@ Block diagram
    * - replica, crep_array
      - replica cell, replica capacitor C_rep, precharge switches and chopper
    * - strongarm
-     - always-on preamplifier comparing each plate with its own threshold tap, StrongARM latch
+     - always-on preamplifier comparing each plate with its own threshold tap in degenerated standard-Vt pairs, StrongARM latch
    * - trim_dac
      - segmented current DAC (offset 63 units, steps of 4, 6, 9 and 13 units) into the tuning diode
    * - bias

@@ -152,8 +152,8 @@ The table keeps each case with the fix that this landing made and the row or run
    * - LR9
      - Common-mode terms were missing from the random budget (CMFB mirror, string source and sink, shared comparator tail).
      - high
-     - Separate comparator tails; CMFB sense devices of 200 um2; the string's midpoint stays on VREF because a loop holding it there added more offset at the replica input than it removed (CR5).
-     - Trim rows on eight samples at every corner in CI; bench ``bias`` on 16 samples (run log).
+     - Separate comparator tails; CMFB sense devices of 200 um2; the string's midpoint stays on VREF because a loop holding it there added more offset at the replica input than it removed (CR5). The comparator's preamplifier pairs are standard-Vt with 1.41 um resistors and half the degeneration, for 1.92 mV of offset at 3 sigma against the 2 mV budget line (was 3.65 mV).
+     - Trim rows on eight samples at every corner in CI; benches ``bias`` and ``strongarm`` on 16 samples (run log, sections Reference string and Comparator offset).
    * - LR10
      - Four high-gain CMFB loops shared N1, so under mismatch one load could carry the node.
      - high

@@ -153,6 +153,13 @@ Comparator cascode bias at ff, 85 C
 Cascode bias diodes of L = 1 um put the comparator's input devices into triode at ff, 85 C (0.06 V across them), which doubled the input capacitance to 494 fF and raised the kickback to 0.38 mV.
 The diodes are now L = 4 um, which keeps 0.21 V or more across the input devices at every corner.
 
+Latch input pair enlarged
+-------------------------
+
+To bring the comparator's random offset under its budget line, the latch input pair was made four times larger (16 by 4 um, and then 8 by 8 um) together with standard-Vt preamplifier pairs and wider resistors.
+The offset fell to 0.55 mV (sigma), but the larger gates loaded the preamplifier's outputs. The preamplifier then no longer settled between decisions, and 0.6 to 1.0 mV of the previous decision was left at slow (run log, section Comparator offset).
+The latch input pair is back at 8 by 2 um. The preamplifier's degeneration is halved to 0.05 V instead, which raises its gain to 3.1 to 4.3, so the latch's share of the offset shrinks without more load.
+
 Layout
 ------
 

@@ -172,6 +172,39 @@ Reference string (CR5, bench ``bias`` on 16 samples at tt)
 With a loop holding the midpoint on VREF, the input taps' common mode moved 1.06 mV (sigma); with the midpoint on the VREF pin it moves 0.42 mV.
 The tap ratio is 4 on nominal devices, and 0.18% (sigma) over the samples.
 
+Comparator offset (bench ``strongarm``, schematic)
+-------------------------------------------------
+
+The random offset is the trip over 16 fixed-seed samples at tt (a configuration outside CI that puts a 16-sample row on the bench's offset_mv); kickback, delay and the preamplifier's settling come from nominal devices at slow and fast at both temperature ends and at 1.62 V at tt and fast.
+Each variant changes only the comparator.
+The preamplifier settling figure is the input-referred drift of the preamplifier's output over the last 48 ns before the clock edge, which shows the memory of the previous decision.
+
+| Comparator | Offset, sigma (mV) | Offset, 3 sigma (mV) | Kickback (mV) | Settling at tt (uV) | Input capacitance at tt (fF) |
+|---|---|---|---|---|---|
+| lvt pairs, 0.69 um resistors, 0.1 V of degeneration (the previous landing) | 1.22 | 3.65 | 0.03 to 0.41 | 0.01 | 223 |
+| standard-Vt pairs, the rest as before | 1.04 | 3.12 | 0.05 at tt | 0.07 | 239 |
+| standard-Vt pairs, 1.41 um resistors, latch input pair of 16 by 4 um | 0.55 | 1.65 | 0.04 to 0.24 | 287 | 240 |
+| the same with a latch input pair of 8 by 8 um | not run on samples | | 0.03 to 0.18 | 135 to 1048 over the corners | 245 |
+| standard-Vt pairs, 1.41 um resistors, 0.05 V of degeneration (landed) | 0.64 | 1.92 | 0.011 to 0.061 | 9.5 | 270 |
+
+The larger latch input pairs loaded the preamplifier's outputs, and the preamplifier no longer settled from the previous decision (0.6 to 1.0 mV at slow), so they were not taken (design failures, section Latch input pair enlarged).
+The landed sizes keep the preamplifier's gate area, halve the resistor terms, and raise the preamplifier's gain from about 2.6 to 3.1 to 4.3, which shrinks the latch's share.
+Over slow and fast at both temperature ends and at 1.62 V at tt and fast, every decision was right (flips = 1, hold_errors = 0), the delay was at most 38 ns (slow, -20 C) and the settling at most 79 uV (slow, 85 C).
+The 3 sigma figure rests on 16 samples, so it is known to about 18%.
+
+The halved degeneration bootstraps the gates less, and the input capacitance rose from 223 to 270 fF at tt.
+Bench ``replica_trip`` (schematic) put the replica's effective capacitance 1.09% higher at tt, 1.04% at slow and 1.08% at fast, so the shift is the same at every corner.
+C_rep went from halves of 43 and 42 units to two halves of 42 units (about -1.2%), which also gives both plates the same bottom-plate load.
+
+The trim with the landed comparator and C_rep, extracted core, eight fixed-seed samples (`signoff sim signoff/croleap.toml trim --corner C --at temp=T`), before this landing's CI run:
+
+| Corner | Temperature | Codes | fc_high (kHz) | fc_low (kHz) |
+|---|---|---|---|---|
+| slow | -20 C | 13 to 17 | 1007.5 to 1053.2 (two samples over 1050) | 505.1 to 527.9 |
+| fast | 85 C | 10 to 14 | 953.4 to 1010.3 | 481.2 to 509.8 |
+
+The device list changed, and the fixed seeds no longer give the previous landing's draws (sample 3 at fast, 85 C moved from 1005.4 to 953.4 kHz), so the samples cannot be compared one by one.
+
 Crossings, extracted core
 -------------------------
 
