@@ -112,7 +112,7 @@ Normal operation
 ----------------
 
 At power-up CAL is held high while VDD, VREF and IREF rise.
-Our testbenches release it 5 us after the ramp ends.
+The testbenches release it 5 us after the ramp ends.
 The search runs on CLK and ends 27 periods later, after which TRIM holds and the filter is trimmed in both ranges.
 CLK can then keep running or stop.
 RANGE selects the cutoff at any time.
@@ -140,33 +140,33 @@ The run's spec/values.csv labels every figure schematic, because a configuration
    * - fc_high
      - -3 dB cutoff, high range, after trim
      - 950 to 1050 kHz
-     - 961.3
-     - 994.2 (median at tt)
-     - 1061.2
+     - 946.0
+     - 987.8 (median at tt)
+     - 1053.2
      - extracted
      - CI of this landing, missed on 3 of 48 runs
    * - fc_low
      - -3 dB cutoff, low range, after trim
      - 475 to 525 kHz
-     - 485.3
-     - 500.5 (median at tt)
-     - 531.8
+     - 478.4
+     - 496.9 (median at tt)
+     - 527.9
      - extracted
-     - CI of this landing, missed on 3 of 48 runs
+     - CI of this landing, missed on 2 of 48 runs
    * - dc_gain
      - DC differential gain, the range further from 0 dB
      - -1 to +1 dB
-     - -0.174
-     - -0.050 (median at tt)
-     - +0.033
+     - -0.334
+     - -0.093 (median at tt)
+     - +0.124
      - extracted
      - CI of this landing, met
    * - atten_3fc
      - attenuation at 3 fc, high range
      - at least 26 dB
-     - 28.48
-     - 28.65 (median at tt)
-     - 28.94
+     - 28.46
+     - 28.61 (median at tt)
+     - 28.89
      - extracted
      - CI of this landing, met
    * - hd3
@@ -196,9 +196,9 @@ The run's spec/values.csv labels every figure schematic, because a configuration
    * - function_tt, function
      - whole circuit from power-up through the trim logic, gain at 1 MHz against 100 kHz, high range
      - -3.73 to -2.42 dB
-     - -3.429
+     - -3.456
      - -3.388
-     - -3.094
+     - -3.388
      - schematic
      - CI of this landing, met
    * - startup
@@ -228,8 +228,8 @@ The run's spec/values.csv labels every figure schematic, because a configuration
    * - cmfb_pm_replica_integrate, cmfb_pm_replica_short
      - phase margin, replica loop while integrating and while shorted
      - at least 45 deg
-     - 49.6
-     - 55.6 / 56.3
+     - 49.2
+     - 55.3 / 56.3
      - 61.0
      - schematic
      - CI of this landing, met
@@ -260,9 +260,9 @@ The run's spec/values.csv labels every figure schematic, because a configuration
    * - fc_duty45, fc_duty55
      - fc_high after a trim at 45% and 55% CLK duty, tt, two samples
      - 950 to 1050 kHz
-     - 986.2
-     - 996.1
-     - 1005.9
+     - 990.6
+     - 991.6
+     - 992.6
      - extracted
      - CI of this landing, met
    * - model_fc
@@ -316,16 +316,16 @@ The run's spec/values.csv labels every figure schematic, because a configuration
 
 Unmet rows, as signoff/pending lists them:
 
-- fc_high misses at slow, -20 C on 3 of 8 samples, with 1061.2 kHz against 1050 kHz. Every other run lies within 961.3 to 1042.9 kHz.
-- fc_low misses on the same samples, with 531.8 kHz against 525 kHz. The low range follows the high range within 0.5%.
+- fc_high misses at slow, -20 C on 2 of 8 samples (1052.3 and 1053.2 kHz against 1050 kHz) and at fast, -20 C on 1 (946.0 kHz against 950 kHz, at code 0).
+- fc_low misses on the two samples at slow, -20 C, with 527.9 kHz against 525 kHz. The low range follows the high range within 0.5%.
 - noise_stretch misses at fast by 1.5 uVrms. It is a stretch goal and gates nothing.
-- Outside CI, on the extracted core at the crossing ss, 1.62 V, -20 C with res and cap low, fc_high misses on 5 of 8 samples (up to 1107.6 kHz) and fc_low on 6 (run log, section Crossings on the fixed-seed samples).
+- Outside CI, on the extracted core at the crossing ss, 1.62 V, -20 C with res and cap low, fc_high missed on 5 of 8 samples (up to 1107.6 kHz) and fc_low on 6, with the previous landing's comparator (run log, section Crossings on the fixed-seed samples).
 
-The trimmed cutoff at slow sits about 4% above tt on the extracted core.
-Runs outside CI split it into a supply term, which is about half of it on the schematic, and a replica term (run log, section Supply and corner terms, continuous).
+The medians of the corners run from 978.8 kHz (tt, 85 C) to 1033.7 kHz (slow, -20 C) on the extracted core, and a random term of about 1.6% (sigma) follows each sample through every corner.
+Runs outside CI split the corner term into a supply term, which is about half of it on the schematic, and a replica term (run log, section Supply and corner terms, continuous).
 The replica follows its own MIM array within 1.5%, while the filter's nodes, of which about 15% is wiring and device capacitance, move less than the MIM.
 Neither term is mended (design failures, section Cutoff high at slow, -20 C).
-At fast, -20 C four of the eight searches end at code 0 (code_at_rail = 1), with fc_high from 962.6 to 986.5 kHz there.
+At fast, -20 C four of the eight searches end at code 0 (code_at_rail = 1), with fc_high from 946.0 to 984.7 kHz there.
 
 The logic bench and the reset test ran in the CI run of this landing (bench logic): no failure in 22,672 checks of the closed-loop bench and no unknown output in 391 checks of the reset test.
 

@@ -127,7 +127,7 @@ The table keeps each case with the fix that this landing made and the row or run
    * - LR4
      - slow, 85 C ended at code 31.
      - medium
-     - The DAC span was widened and its range moved with the unit current. Slow, 85 C now ends at codes 27 to 29, but at fast, -20 C four of the eight samples end at code 0 (fc_high 962.6 to 986.5 kHz), so two spare codes at each rail are not reached.
+     - The DAC span was widened and its range moved with the unit current. Slow, 85 C now ends at codes 26 to 29, but at fast, -20 C four of the eight samples end at code 0 (fc_high 946.0 to 984.7 kHz in the CI run of the landing with the lower-offset comparator), so two spare codes at each rail are not reached.
      - code_at_rail printed by every trim run in CI.
    * - LR5
      - The untrimmed cutoff falls by about 0.28% a degree at tt, which is the drift of a trimmed filter.
@@ -212,7 +212,7 @@ The corner closure plan (doc/corner_plan.rst) was given to one fresh reviewer wi
    * - CR6
      - Removing three CMFB amplifiers from N1 detunes the node capacitances unevenly.
      - medium
-     - The trim bench fits the node time constants from the N1 and output responses and prints CL/C1 and C3/C1 (1.89 to 2.02 and 0.995 to 1.041 over the 48 extracted trim runs in CI, against 2 and 1); the unit counts were left as they are.
+     - The trim bench fits the node time constants from the N1 and output responses and prints CL/C1 and C3/C1 (1.91 to 2.03 and 0.988 to 1.017 in the high range over the 48 extracted trim runs in the CI run of the landing with the lower-offset comparator, against 2 and 1); the unit counts were left as they are.
      - ladder_cl_c1 and ladder_c3_c1 of every trim run.
    * - CR7
      - A preamplifier with its own common-mode loop has no stability row.

@@ -193,6 +193,16 @@ The third attempt looked for the cause before moving C_rep again. It used the sc
 
 The spread over the 48 runs (961.3 to 1061.2 kHz) is wider than the ±5% window, so no value of C_rep centres it. fc_high and fc_low stay in signoff/pending with their best figures after three recorded attempts. A mend must make the replica's charge follow the filter's node capacitance at every corner. The experiments above did not find such a change.
 
+A later landing lowered the comparator's random offset from 3.65 to 1.92 mV at 3 sigma and put C_rep at two halves of 42 units (run log, section Comparator offset). Its CI run gave 946.0 to 1053.2 kHz over the 48 runs:
+
+- slow, -20 C: samples 6 and 8 over 1050 kHz (1052.3 and 1053.2 kHz);
+- fast, -20 C: sample 3 at code 0 under 950 kHz (946.0 kHz), so the window is now left at both ends.
+
+The fixed seeds gave other draws once the device list changed. Each sample's deviation from the median of its corner and temperature, averaged over the six of them (runs at code 0 left out), is -2.0% to +2.8%: sample 6 lies +1.8% to +4.6% above the median everywhere and sample 3 lies 0.8% to 3.8% below it.
+So a random term of about 1.6% (sigma) that follows the sample sits beside the corner term (the medians go from 978.8 kHz at tt, 85 C to 1033.7 kHz at slow, -20 C) and the step. The comparator's share of that random term is now about 0.16% (sigma) of the 400 mV ramp. The rest is most likely the one replica cell against the average of the filter's cells, which no run has isolated yet.
+A mend needs both a replica whose Gm and capacitance average as many devices as the filter's, and the corner term above.
+
+
 Crossing ss, 1.62 V, -20 C with the passives low (open)
 -------------------------------------------------------
 

@@ -205,6 +205,20 @@ The trim with the landed comparator and C_rep, extracted core, eight fixed-seed 
 
 The device list changed, and the fixed seeds no longer give the previous landing's draws (sample 3 at fast, 85 C moved from 1005.4 to 953.4 kHz), so the samples cannot be compared one by one.
 
+The 48 trim runs of this landing's CI run (extracted core), each sample's fc_high against the median of its corner and temperature end; runs that ended at code 0 are marked with an asterisk and left out of the mean:
+
+| Corner | Median (kHz) | s1 | s2 | s3 | s4 | s5 | s6 | s7 | s8 |
+|---|---|---|---|---|---|---|---|---|---|
+| fast, -20 C | 982.9 | -1.0% | +2.0% | -3.8%* | -0.2%* | +0.2%* | +3.6% | -2.1%* | +0.8% |
+| fast, 85 C | 986.4 | +1.1% | +1.0% | -3.3% | -3.2% | -0.4% | +2.4% | -2.6% | +0.4% |
+| slow, -20 C | 1033.7 | 0.0% | 0.0% | -1.7% | -2.5% | -0.4% | +1.8% | +0.8% | +1.9% |
+| slow, 85 C | 1016.8 | +0.8% | +0.7% | -0.8% | -0.7% | -0.5% | +2.1% | -0.7% | +0.5% |
+| tt, -20 C | 990.0 | +0.4% | +0.7% | -1.4% | -2.3% | -2.0% | +2.3% | -0.2% | +0.2% |
+| tt, 85 C | 978.8 | +0.9% | +1.1% | -1.3% | -1.3% | -1.0% | +4.6% | -0.9% | +2.6% |
+| mean | | +0.36% | +0.92% | -1.72% | -2.00% | -0.87% | +2.79% | -0.73% | +1.05% |
+
+Each run also carries up to one step of quantisation (1.8 to 3.2%), which does not follow the sample, so the means put a term of about 1.6% (sigma) on the sample itself: 4.8% at 3 sigma, nearly ten times the budget line of ±0.5% for the replica against the filter's Gm.
+
 Crossings, extracted core
 -------------------------
 

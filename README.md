@@ -42,25 +42,25 @@ The range gives the least and greatest value over the runs of the row.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
-| fc_high, -3 dB cutoff, high range | 950 to 1050 kHz | 961.3 to 1061.2 kHz | slow, -20 C, sample 6 | missed on 3 of 48 runs (extracted), pending |
-| fc_low, -3 dB cutoff, low range | 475 to 525 kHz | 485.3 to 531.8 kHz | slow, -20 C, sample 6 | missed on 3 of 48 runs (extracted), pending |
-| dc_gain, DC differential gain | -1 to +1 dB | -0.174 to +0.033 dB | fast, -20 C, sample 3 | met (extracted) |
-| atten_3fc, attenuation at 3 fc | at least 26 dB | 28.48 to 28.94 dB | slow, 85 C, sample 3 | met (extracted) |
+| fc_high, -3 dB cutoff, high range | 950 to 1050 kHz | 946.0 to 1053.2 kHz | slow, -20 C, sample 8 and fast, -20 C, sample 3 | missed on 3 of 48 runs (extracted), pending |
+| fc_low, -3 dB cutoff, low range | 475 to 525 kHz | 478.4 to 527.9 kHz | slow, -20 C, sample 8 | missed on 2 of 48 runs (extracted), pending |
+| dc_gain, DC differential gain | -1 to +1 dB | -0.334 to +0.124 dB | fast, -20 C, sample 4 | met (extracted) |
+| atten_3fc, attenuation at 3 fc | at least 26 dB | 28.46 to 28.89 dB | slow, 85 C, sample 4 | met (extracted) |
 | hd3, 200 mVpp at 100 kHz, worse range | at most -40 dBc | -59.8 to -49.5 dBc | fast | met (extracted) |
 | hd3_stretch | at most -46 dBc | -49.5 dBc | fast | met (extracted, gates nothing) |
 | noise, input-referred, 10 kHz to 1 MHz | at most 200 uVrms | 100.3 to 141.5 uVrms | fast | met (extracted, estimate from .noise) |
 | noise_stretch | at most 140 uVrms | 141.5 uVrms | fast | missed (extracted, stretch, gates nothing) |
 | idd, supply current at tt | at most 1.4 mA | 0.669 mA | tt | met (schematic, from a transient) |
 | function_tt, gain at 1 MHz against 100 kHz | -3.73 to -2.42 dB | -3.388 dB | tt | met (schematic) |
-| function, the same at every corner | -3.73 to -2.42 dB | -3.429 to -3.094 dB | fast | met (schematic) |
+| function, the same at every corner | -3.73 to -2.42 dB | -3.456 to -3.388 dB | slow | met (schematic) |
 | cmfb_pm, common-mode loop on N1 | at least 45 degrees | 76.21 to 79.98 degrees | fast | met (schematic) |
 | startup, common-mode error 5 us after the ramp | 0 to 50 mV | 1.54 to 1.61 mV | fast | met (schematic) |
 | cmfb_pm_nl, cmfb_pm_n3 (project rows) | at least 45 degrees | 61.7 to 69.6 degrees | fast, -20 C | met (schematic) |
-| cmfb_pm_replica_integrate, cmfb_pm_replica_short (project rows) | at least 45 degrees | 49.6 to 61.0 degrees | fast, -20 C | met (schematic) |
+| cmfb_pm_replica_integrate, cmfb_pm_replica_short (project rows) | at least 45 degrees | 49.2 to 61.0 degrees | fast, -20 C | met (schematic) |
 | bias_follower_pm (project row) | at least 45 degrees | 64.7 to 71.3 degrees | fast, -20 C | met (schematic) |
 | bank_switch (project row) | at most 200 Ohm | 36.9 to 182.3 Ohm | slow, -20 C | met (schematic) |
 | dc_gain_cm_high / dc_gain_cm_low, input at VREF ± 10 mV (project rows) | -1 to +1 dB | -0.420 / +0.295 dB | tt | met (extracted) |
-| fc_duty45 / fc_duty55, trim at 45% and 55% duty (project rows) | 950 to 1050 kHz | 986.2 to 1005.9 kHz | tt, 2 samples | met (extracted) |
+| fc_duty45 / fc_duty55, trim at 45% and 55% duty (project rows) | 950 to 1050 kHz | 990.6 to 992.6 kHz | tt, 2 samples | met (extracted) |
 | model_fc, model against transistors, high range | 0 to 3% | 0.40 to 0.45% | fast | met (model against extracted) |
 | model_cl_c1, CL/C1 that the model reads (project row) | 1.89 to 2.05 | 1.943 to 1.985 | fast | met (extracted) |
 | logic_bench, failed checks of the closed-loop logic bench | 0 | 0 | | met (RTL, Verilator) |
@@ -69,9 +69,13 @@ The range gives the least and greatest value over the runs of the row.
 | flow_setup_slow / flow_setup_fast | at least 0 ns | 9.79 / 9.91 ns | slow | met (routed logic, 5% derate) |
 | flow_hold_slow / flow_hold_fast | at least 0 ns | 0.389 / 0.122 ns | fast | met (routed logic, 5% derate) |
 
-The trimmed cutoff at slow sits about 4% above tt, and three samples at slow, -20 C leave the window. Runs outside CI split this into a supply term (slow runs at 1.62 V), about half of it on the schematic, and a term in the replica against the filter's nodes. Neither is mended after three recorded attempts, so fc_high and fc_low stay in signoff/pending with their best figures (design failures, section Cutoff high at slow, -20 C).
-Outside CI (extracted core, run log, section Crossings on the fixed-seed samples), the crossing ss, 1.62 V, -20 C with res and cap low misses fc_high on 5 of its 8 samples (up to 1107.6 kHz), which is listed in signoff/pending.
-At fast, -20 C four of the eight searches end at code 0 (code_at_rail = 1), with fc_high from 962.6 to 986.5 kHz there.
+The trimmed cutoff leaves the window at both ends: two samples at slow, -20 C lie above it (1052.3 and 1053.2 kHz) and one at fast, -20 C below it (946.0 kHz at code 0).
+Two terms and the step add up here. The medians of the corners run from 978.8 kHz (tt, 85 C) to 1033.7 kHz (slow, -20 C). On top of that comes a random term of about 1.6% (sigma) that stays with the sample at every corner: sample 6 sits 1.8 to 4.6% above its corner's median and sample 3 sits 0.8 to 3.8% below it.
+Runs outside CI split the corner term into a supply term (slow runs at 1.62 V), which is about half of it on the schematic, and a term in the replica against the filter's nodes. The comparator's offset is a small part of the random term now.
+Neither term is mended after three recorded attempts, so fc_high and fc_low stay in signoff/pending with their best figures (design failures, section Cutoff high at slow, -20 C).
+Outside CI (extracted core, run log, section Crossings on the fixed-seed samples, previous comparator), the crossing ss, 1.62 V, -20 C with res and cap low missed fc_high on 5 of its 8 samples (up to 1107.6 kHz), which is listed in signoff/pending.
+At fast, -20 C four of the eight searches end at code 0 (code_at_rail = 1), with fc_high from 946.0 to 984.7 kHz there. Sample 3's replica asks for a lower Gm than code 0 gives, so a wider DAC range would have put its cutoff lower still.
+The comparator's random offset is 1.92 mV at 3 sigma over 16 fixed-seed samples at tt (bench strongarm, schematic, outside CI; run log, section Comparator offset), against a budget line of 2 mV, and its kickback is 0.061 mV or less at every corner and at 1.62 V.
 The Verilog-A model is 0.4% low at every corner, because it takes its node capacitances from the netlist and counts wiring to cell-internal nets as to ground.
 The noise figure is an estimate from .noise at the held code, because ngspice has no periodic noise analysis.
 The HD3 tone runs hold CLK low once TRIM holds.
@@ -95,7 +99,7 @@ Four planted faults, each a patch in tests/faults/ applied to a copy, were caugh
 The datasheet is doc/datasheet.rst. Runs made outside CI, with their commands, are in the run log, the review findings with the run that covers each are in the design review, and the design failures are in their own notes, all under doc/.
 
 The rows that are not met are listed in signoff/pending, which CI prints.
-On a clean clone, .ci/run took 5,590 s and 5,988 s (93 and 100 minutes) of wall time on 8 cores in the two CI runs of this landing, against an aim of 30 minutes. In the first, the rows of croleap.toml took 4,542 s, mostly the 48 extracted trim runs of about 8 minutes each, and its three planted faults 1,000 s.
+On a clean clone (commit 7d39ee3), .ci/run took 6,058 s (101 minutes) of wall time on 8 cores and ended with exit 0, against an aim of 30 minutes. The rows of croleap.toml took 5,040 s, mostly the 48 extracted trim runs of about 9 minutes each, and its three planted faults 966 s.
 
 ## Pins
 
