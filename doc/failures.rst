@@ -199,7 +199,7 @@ A later landing lowered the comparator's random offset from 3.65 to 1.92 mV at 3
 - fast, -20 C: sample 3 at code 0 under 950 kHz (946.0 kHz), so the window is now left at both ends.
 
 The fixed seeds gave other draws once the device list changed. Each sample's deviation from the median of its corner and temperature, averaged over the six of them (runs at code 0 left out), is -2.0% to +2.8%: sample 6 lies +1.8% to +4.6% above the median everywhere and sample 3 lies 0.8% to 3.8% below it.
-So a random term of about 1.6% (sigma) that follows the sample sits beside the corner term (the medians go from 978.8 kHz at tt, 85 C to 1033.7 kHz at slow, -20 C) and the step. The comparator's share of that random term is now about 0.16% (sigma) of the 400 mV ramp. The rest is most likely the one replica cell against the average of the filter's cells, which no run has isolated yet.
+So a random term of about 1.6% (sigma) that follows the sample sits beside the corner term (the medians go from 978.8 kHz at tt, 85 C to 1033.7 kHz at slow, -20 C) and the step. The comparator's share of that random term is now about 0.16% (sigma) of the 400 mV ramp. The rest is most likely the one replica cell against the average of the filter's cells, or a term that the sample shares between the filter and the replica and that the trim over-corrects: the trimmed sample means fall with the untrimmed ones at a slope of -0.48 (run log, section Comparator offset, the per-sample table). No run has isolated either yet.
 A mend needs both a replica whose Gm and capacitance average as many devices as the filter's, and the corner term above.
 
 

@@ -219,6 +219,10 @@ The 48 trim runs of this landing's CI run (extracted core), each sample's fc_hig
 
 Each run also carries up to one step of quantisation (1.8 to 3.2%), which does not follow the sample, so the means put a term of about 1.6% (sigma) on the sample itself: 4.8% at 3 sigma, nearly ten times the budget line of ±0.5% for the replica against the filter's Gm.
 
+The untrimmed cutoff at code 16 from the same runs moves with the sample too, and by more: the sample means are -2.78% to +2.82% (1.9% sigma), nearly the same at every corner.
+Against them the trimmed sample means fit a slope of -0.48 (correlation -0.57) with 1.4% (sigma) left over.
+A trim that followed the filter exactly would leave no slope, so the trim may over-correct a term that the sample shares between the filter and the replica (such as the DAC's and the bias's own mismatch), but eight samples are too few to be sure. No run has tested this yet.
+
 Crossings, extracted core
 -------------------------
 
