@@ -222,6 +222,7 @@ Each run also carries up to one step of quantisation (1.8 to 3.2%), which does n
 The untrimmed cutoff at code 16 from the same runs moves with the sample too, and by more: the sample means are -2.78% to +2.82% (1.9% sigma), nearly the same at every corner.
 Against them the trimmed sample means fit a slope of -0.48 (correlation -0.57) with 1.4% (sigma) left over.
 A trim that followed the filter exactly would leave no slope, so the trim may over-correct a term that the sample shares between the filter and the replica (such as the DAC's and the bias's own mismatch), but eight samples are too few to be sure. No run has tested this yet.
+The schematic shows the same pattern: `signoff sim signoff/croleap.toml trim --corner tt --schematic --at temp=-20` with the previous landing's comparator gave untrimmed deviations of -2.6% to +4.1% and trimmed ones of -4.5% to +3.9% on the eight samples, with a correlation of -0.47 between them, so the schematic can carry the search for this term.
 
 Crossings, extracted core
 -------------------------
