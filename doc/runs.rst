@@ -175,7 +175,7 @@ The tap ratio is 4 on nominal devices, and 0.18% (sigma) over the samples.
 Comparator offset (bench ``strongarm``, schematic)
 -------------------------------------------------
 
-The random offset is the trip over 16 fixed-seed samples at tt (a configuration outside CI that puts a 16-sample row on the bench's offset_mv); kickback, delay and the preamplifier's settling come from nominal devices at slow and fast at both temperature ends and at 1.62 V at tt and fast.
+The random offset is the trip over 16 fixed-seed samples at tt (`signoff sim signoff/review/comparator.toml strongarm --corner tt`, a configuration outside CI that puts a 16-sample row on the bench's offset_mv; the variants ran on copies of the project with only cells/strongarm.spice changed); kickback, delay and the preamplifier's settling come from nominal devices at slow and fast at both temperature ends and at 1.62 V at tt and fast.
 Each variant changes only the comparator.
 The preamplifier settling figure is the input-referred drift of the preamplifier's output over the last 48 ns before the clock edge, which shows the memory of the previous decision.
 
