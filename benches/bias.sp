@@ -24,8 +24,8 @@ run
 
 let vmid = v(vref)
 let e1 = abs(v(vthp) - vmid - 0.1)
-let e2 = abs(v(vinp) - vmid - 0.025)
-let e3 = abs(vmid - v(vinn) - 0.025)
+let e2 = abs(v(vinp) - vmid - 0.0125)
+let e3 = abs(vmid - v(vinn) - 0.0125)
 let e4 = abs(vmid - v(vthn) - 0.1)
 let worst = e1
 if e2 > worst

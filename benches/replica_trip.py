@@ -8,7 +8,9 @@ from croleap_meas.errors import MeasurementError
 from croleap_meas.spice import figure, read_table
 from croleap_meas.trip import samples_at, window_mean, zero_crossing
 
-PERIODS_PER_STEP = 5  # P1 P2 I1 I2 D
+PERIODS_PER_STEP = 7  # P1 P2 Ia Ib Ib Ia D
+PRECHARGE_PERIODS = 2
+INTEGRATE_PERIODS = 4
 CONTROL_DELAY = 1e-9  # clock edge to the logic's output buffers
 CONTROL_EDGE = 100e-12
 FREEZE_DELAY = 50e-9  # into D
@@ -37,12 +39,12 @@ def controls(vdd, sweep):
         edges = [start + period * CLOCK_PERIOD + CONTROL_DELAY for period in range(PERIODS_PER_STEP)]
         if step:
             pre.append((edges[0], vdd, CONTROL_EDGE))
-            chop.append((edges[0], 0, CONTROL_EDGE))
             vtune.append((start, value, VTUNE_EDGE))
         pre.append((edges[2], 0, CONTROL_EDGE))
         intg.append((edges[2], vdd, CONTROL_EDGE))
         chop.append((edges[3], vdd, CONTROL_EDGE))
-        intg.append((edges[4], 0, CONTROL_EDGE))
+        chop.append((edges[5], 0, CONTROL_EDGE))
+        intg.append((edges[6], 0, CONTROL_EDGE))
     stop = len(values) * PERIODS_PER_STEP * CLOCK_PERIOD
     sources = {"pre": pwl(vdd, pre), "intg": pwl(0, intg), "chop": pwl(0, chop), "vtune": pwl(values[0], vtune)}
     return sources, stop
@@ -72,7 +74,7 @@ vtune_source vtune_source 0 {sources["vtune"]}
 rtune vtune_source vtune {VTUNE_SOURCE:g}
 
 * PHASE CONTROLS
-* Edges follow the logic's rising-edge flops, with chop held through D as the logic does.
+* Edges follow the logic's rising-edge flops, straight, chopped, chopped, straight as the logic does.
 vpre pre_logic 0 {sources["pre"]}
 vintg intg_logic 0 {sources["intg"]}
 vchop chop_logic 0 {sources["chop"]}
@@ -160,12 +162,14 @@ def main():
     # per comparison, the lead-in first
     period = PERIODS_PER_STEP * CLOCK_PERIOD
     starts = np.arange(sweep.size + 1) * period
-    start_level = samples_at(time, capacitor, starts + 2 * CLOCK_PERIOD)
-    freeze_time = starts + 4 * CLOCK_PERIOD + FREEZE_DELAY
+    integrate_start = starts + PRECHARGE_PERIODS * CLOCK_PERIOD
+    integrate_stop = integrate_start + INTEGRATE_PERIODS * CLOCK_PERIOD
+    start_level = samples_at(time, capacitor, integrate_start)
+    freeze_time = integrate_stop + FREEZE_DELAY
     freeze = samples_at(time, capacitor, freeze_time)
     compare = samples_at(time, threshold, freeze_time)
     applied = samples_at(time, tune, freeze_time)
-    vin = np.array([window_mean(time, signal, s + 2 * CLOCK_PERIOD, s + 4 * CLOCK_PERIOD) for s in starts])
+    vin = np.array([window_mean(time, signal, a, b) for a, b in zip(integrate_start, integrate_stop)])
 
     print("vtune_v   start_mv  freeze_mv  threshold_mv  margin_mv")
     for index in range(1, sweep.size + 1):
@@ -185,7 +189,7 @@ def main():
     vin_trip = float(np.interp(vtune_trip, applied[1:], vin[1:]))
     vth_trip = 2 * float(np.interp(vtune_trip, applied[1:], compare[1:]))
     gm_dc = dc_gm(run, vtune_trip) * 1e-6
-    cap_eff = gm_dc * vin_trip * 2 * CLOCK_PERIOD / vth_trip
+    cap_eff = gm_dc * vin_trip * INTEGRATE_PERIODS * CLOCK_PERIOD / vth_trip
 
     print(f"vtune_trip_v = {vtune_trip:.5f}")
     print(f"gm_dc_trip_us = {gm_dc * 1e6:.4f}")

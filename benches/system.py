@@ -6,7 +6,7 @@ from croleap_meas.spice import figure, read_table
 
 RAMP = (1e-6, 10e-6)  # start and rise of supply and references
 CAL_DELAY = 5e-6  # CAL released after the ramp ends
-SEARCH_PERIODS = 27
+SEARCH_PERIODS = 37
 TONES = [(0.05, 100e3), (0.05, 1e6)]  # peak differential amplitude, frequency
 SETTLE = 5e-6
 WINDOW_PERIODS = 1  # of the lower tone

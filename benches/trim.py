@@ -10,7 +10,7 @@ from croleap_meas.response import attenuation, cutoff, magnitude_db, worst_from_
 from croleap_meas.spice import complex_column, figure, read_table
 
 CAL_RELEASE = 3e-6
-SEARCH_PERIODS = 27
+SEARCH_PERIODS = 37
 UNTRIMMED_CODE = 16
 
 

@@ -10,7 +10,7 @@ NODES = {
     "n3": {"main": 48, "cm": 10, "bank": 58, "bankcm": 10},
 }
 # units of the two antiparallel halves, equal so both plates see the same bottom-plate load; one unit moves the trimmed cutoff by about 1.2%
-REPLICA_UNITS = (42, 42)
+REPLICA_UNITS = (40, 40)
 
 SWITCHES = """
 * BANK SWITCHES

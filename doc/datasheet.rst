@@ -22,7 +22,7 @@ Block diagram
                +-----+  | (C1)  +-----+  | (CL)  +-----+  | (C3)
         gt1: N1 -> N1 (-)  gl1: NL -> N1 (-)  gl3: N3 -> NL (-)  gt3: N3 -> N3 (-)
 
-   IREF, VREF -> bias -> vbn, vbp, vs_rep, taps at +-25 mV and +-100 mV
+   IREF, VREF -> bias -> vbn, vbp, vs_rep, taps at +-12.5 mV and +-100 mV
    taps -> replica Gm + C_rep -> StrongARM -> croleap_trim -> TRIM[4:0] -> trim_dac -> vtune (every cell)
    RANGE -> capacitor banks (the low range adds an equal bank to every node)
 
@@ -113,7 +113,7 @@ Normal operation
 
 At power-up CAL is held high while VDD, VREF and IREF rise.
 The testbenches release it 5 us after the ramp ends.
-The search runs on CLK and ends 27 periods later, after which TRIM holds and the filter is trimmed in both ranges.
+The search runs on CLK and ends 37 periods later, after which TRIM holds and the filter is trimmed in both ranges.
 CLK can then keep running or stop.
 RANGE selects the cutoff at any time.
 
@@ -341,9 +341,9 @@ Written to doc/response.png by doc/plot_response.py (`make model-plots`).
 Trim procedure
 --------------
 
-The replica cell, driven with 50 mV from the ±25 mV taps, charges C_rep for two clock periods.
+The replica cell, driven with 25 mV from the ±12.5 mV taps, charges C_rep for four clock periods.
 The search adjusts the code until the ramp just reaches the threshold (the ±100 mV taps), so the trimmed cutoff is set by the clock period, a resistor ratio and a capacitor ratio.
-One comparison takes five CLK periods, and a search makes five of them, one per bit from TRIM[4] down.
+One comparison takes seven CLK periods, and a search makes five of them, one per bit from TRIM[4] down.
 
 .. list-table:: One SAR step
    :header-rows: 1
@@ -356,21 +356,21 @@ One comparison takes five CLK periods, and a search makes five of them, one per 
      - 2
      - C_rep is disconnected from the replica and charged to -(vthp - vthn) from the taps. The replica outputs are shorted, and vtune settles to the trial code.
    * - integrate
-     - 2
-     - The replica drives C_rep. Its input and the capacitor connection are reversed (chop) at the middle rising edge, so the replica offset cancels and the duty cycle does not matter.
+     - 4
+     - The replica drives C_rep, one period straight, two with its input and the capacitor connection reversed (chop) and one straight again. The replica offset cancels, and so does the charge that the chop shares between the plates and the replica's own output capacitance, because the offset moves the plates by equal and opposite amounts at the two chops. Every part is a whole number of periods, so the duty cycle does not matter.
    * - decide
      - 1
-     - The plates hold. The comparator clock rises at the falling CLK edge in the middle of the period, and the next rising edge writes the bit and starts the next precharge.
+     - The plates hold, and the chop is already off. The comparator clock rises at the falling CLK edge in the middle of the period, and the next rising edge writes the bit and starts the next precharge.
 
-Counting rising CLK edges from the falling edge of CAL, edges 1 and 2 clear the CAL synchroniser, the first step starts at edge 3, and the bits are written at edges 8, 13, 18, 23 and 28.
-The search therefore takes 27 periods from the first edge to the 28th (13.5 us at 2 MHz), and TRIM is final 13.5 to 14 us after CAL falls, depending on the clock phase.
+Counting rising CLK edges from the falling edge of CAL, edges 1 and 2 clear the CAL synchroniser, the first step starts at edge 3, and the bits are written at edges 10, 17, 24, 31 and 38.
+The search therefore takes 37 periods from the first edge to the 38th (18.5 us at 2 MHz), and TRIM is final 18.5 to 19 us after CAL falls, depending on the clock phase.
 During a search vtune follows the trial codes, so the filter output must not be used until TRIM holds.
 
 .. image:: trim_search.png
    :alt: Replica capacitor voltage, threshold and trim code through one search
 
 One search at tt on the schematic with nominal devices, outside CI (bench trim_record, `make trim-search-plot`). The picture is written by doc/plot_trim_search.py.
-The search ended at code 8, and the ramp passed the threshold by 63.1, -1.8, 32.9, 16.2 and 7.3 mV at the five decisions.
+The search ended at code 8, and the ramp passed the threshold by 57.1, -1.9, 29.6, 14.4 and 6.4 mV at the five decisions.
 The threshold sags while C_rep precharges from the taps and recovers before the decision.
 
 Gm against code
@@ -422,7 +422,7 @@ CAL timing
 
 CAL high resets the logic at once to code 10000 with PRE high.
 The logic has no minimum CAL width, and a pulse of any width resets it.
-CAL must be free of glitches, because a glitch after a trim restarts the search, so TRIM drops to 10000 and the cutoff follows the trial codes for the 13.5 us of a search.
+CAL must be free of glitches, because a glitch after a trim restarts the search, so TRIM drops to 10000 and the cutoff follows the trial codes for the 18.5 us of a search.
 CAL must stay high until supply and references have settled. With CAL low at power-up the registers wake in an arbitrary state and the filter is not trimmed.
 
 Clock
@@ -430,7 +430,7 @@ Clock
 
 CLK must run at 2.000 MHz with a duty cycle from 45% to 55%.
 The trimmed cutoff is proportional to the clock frequency, so a frequency error goes into fc one for one.
-The duty cycle has no first-order effect, because both integration halves are whole periods (rows fc_duty45 and fc_duty55 above).
+The duty cycle has no first-order effect, because every part of the integration is a whole number of periods (rows fc_duty45 and fc_duty55 above).
 
 Special cases
 -------------
@@ -439,7 +439,7 @@ CAL during a search
   A CAL pulse at any point resets the logic and restarts the search from its falling edge. The logic bench pulses CAL after every edge of a search, in both halves of the period and with widths from 1 ns up.
 
 Stopped clock
-  Every output holds while CLK stands still, in a search and after it. A stop while INTG is high lengthens that integration and clears its trial bit, so the code ends low unless that bit was to be cleared anyway. A stop in any other phase leaves the result right. The next CAL pulse, with the clock running, mends a spoiled search. In the logic bench (bench logic, RTL with a behavioural replica whose plates do not leak, in CI) 20 of 120 stops spoiled the code. Stops were not run on the transistor circuit. Once TRIM holds, CLK can stop for good, as it does in the HD3 runs after the search.
+  Every output holds while CLK stands still, in a search and after it. A stop while INTG is high lengthens that integration and clears its trial bit, so the code ends low unless that bit was to be cleared anyway. A stop in any other phase leaves the result right. The next CAL pulse, with the clock running, mends a spoiled search. In the logic bench (bench logic, RTL with a behavioural replica whose plates do not leak, in CI) 40 of 160 stops spoiled the code. Stops were not run on the transistor circuit. Once TRIM holds, CLK can stop for good, as it does in the HD3 runs after the search.
 
 RANGE change
   The banks switch at once and the code is kept. The settling of the output after a change was not simulated.

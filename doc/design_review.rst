@@ -38,7 +38,7 @@ First review
    * - DR4
      - At 45% clock duty with the chop on the falling edge the replica offset leaves up to 4.4% of fc at 3 sigma.
      - high
-     - Two whole periods of integration chopped at the middle rising edge, five periods a SAR step.
+     - Two whole periods of integration chopped at the middle rising edge, five periods a SAR step. Since the a-b-b-a review below, four whole periods (straight, chopped, chopped, straight), seven periods a SAR step.
      - Rows ``fc_duty45`` and ``fc_duty55`` (trim at 45% and 55% duty on two fixed-seed mismatch samples), reported against the 50% code.
    * - DR5
      - With VREF behind 1 kOhm and 100 nF, the reference is still 815 mV low 5 us after the supply ramp, and the off-bank gates clamp it near 0.6 V.
@@ -219,3 +219,64 @@ The corner closure plan (doc/corner_plan.rst) was given to one fresh reviewer wi
      - low
      - The preamplifier was built with resistor loads and no common-mode loop, so there is no such loop.
      - Netlist of the comparator.
+
+Review of the a-b-b-a integration
+---------------------------------
+
+The change of the replica's integration from two periods (straight, chopped) to four (straight, chopped, chopped, straight) with half the input signal was written into a short plan and given to one fresh reviewer with the specification, who worked cases through it by reading and arithmetic only.
+Its reason and the runs that led to it are in the design failures (section Cutoff high at slow, -20 C) and the run log (section Replica offset and the chop).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - AB1
+     - The plan quoted a cutoff of 954.6 kHz at the trip, which is 4.5% low, so most samples would leave the window.
+     - high
+     - That figure is the continuous trip before the SAR, whose threshold sits half a step high. The trim was re-centred by C_rep's unit count on the trim runs (C_rep at two halves of 40 units).
+     - Trim rows at every corner, temperature end and sample in CI.
+   * - AB2
+     - The filter's own mismatch (0.67% sigma) and the bias (0.26%) are not touched, so even a perfect replica leaves about 0.72% sigma, against the budget line of ±0.5% at 3 sigma.
+     - medium
+     - Accepted. The budget line cannot be met by the replica alone, and the trim rows are judged on the eight fixed-seed samples as the specification asks. The sigmas of the experiment came from 16 to 24 samples and are quoted with their count.
+     - Trim rows on samples in CI; run log.
+   * - AB3
+     - With no offset, a chop at -V_th/4 and +V_th/4 with the replica's output capacitance gives a nominal shift of about +2.4% that the plan did not show.
+     - medium
+     - Seen. With the threshold-to-input ratio exactly 8 the Gm at the trip rose 3.8% against the two-period sequence (bench replica_trip, schematic, tt). C_rep was re-centred by two units a half.
+     - Bench replica_trip (run log); trim rows.
+   * - AB4
+     - Halving vin doubles the offset's share of the ramp, so the residual after a-b-b-a is twice that of keeping vin and doubling C_rep.
+     - medium
+     - Not built. Doubling C_rep doubles its MIM area in the drawn core. Halving vin was kept, and the residual is judged by the trim rows on samples.
+     - Trim rows on samples in CI.
+   * - AB5
+     - The leak through the replica's output resistance acts over 4T, and its second-order term grows four times.
+     - low
+     - The offset part cancels. The nominal part moves with the corner and is part of the corner term that the trim rows judge.
+     - Trim rows at every corner.
+   * - AB6
+     - Splitting the two string resistors beside VREF into halves makes the ratio depend on the contact heads, and each half has half the area.
+     - low
+     - Seen in the first cut: the ratio came out 7.675 with 0.31% sigma (bench bias, 16 samples, tt). Each half is now two full string units in parallel, which gives a ratio of exactly 8 with 0.18% sigma, as before the change.
+     - Bench bias (tap_ratio, run log).
+   * - AB7
+     - The cell's delay at each input reversal loses signal at both chops, and the loss does not cancel.
+     - low
+     - Part of the nominal shift of AB3, absorbed by centring C_rep, and of the corner term.
+     - Trim rows at every corner.
+   * - AB8
+     - The trim word and cutoff settle after the last decision, and the search, datasheet, logic bench and CI time all grow with the seven-period step.
+     - low
+     - Datasheet and README give 37 periods and 18.5 us. The logic bench and the reset test check the new sequence. The CI time is printed.
+     - Bench logic (rows logic_bench and logic_reset); CI wall time.
+   * - AB9
+     - The specification describes the replica as charging its capacitor for one clock phase.
+     - low
+     - The integration was already two whole periods before this change, to make the clock's duty cycle irrelevant. Four periods keep that reading, and the datasheet states the sequence.
+     - Rows fc_duty45 and fc_duty55.

@@ -202,6 +202,13 @@ The fixed seeds gave other draws once the device list changed. Each sample's dev
 So a random term of about 1.6% (sigma) that follows the sample sits beside the corner term (the medians go from 978.8 kHz at tt, 85 C to 1033.7 kHz at slow, -20 C) and the step. The comparator's share of that random term is now about 0.16% (sigma) of the 400 mV ramp. The rest is most likely the one replica cell against the average of the filter's cells, or a term that the sample shares between the filter and the replica and that the trim over-corrects: the trimmed sample means fall with the untrimmed ones at a slope of -0.48 (run log, section Comparator offset, the per-sample table). No run has isolated either yet.
 A mend needs both a replica whose Gm and capacitance average as many devices as the filter's, and the corner term above.
 
+The fourth attempt traced the per-sample term on the schematic at tt, with mismatch switched on in one block or device group at a time (run log, section Replica offset and the chop).
+Most of it was the replica's own gm_pair (1.78% of the 2.16% sigma of the cutoff at the trip), through its output offset current of about 0.3 uA against a signal current of about 2 uA.
+The one chop cancelled the offset's charge, but not the charge that the chop shares between the plates and the replica's side of the output switches, because the offset had moved the plates away from zero by the time of the chop.
+The fix integrates over four periods (straight, chopped, chopped, straight) with half the input signal, so the two chops see equal and opposite offset voltages and the shared charge cancels too.
+In the same experiment the sigma fell to 0.90%.
+The first cut split the two string resistors beside VREF into halves, which set the threshold-to-input ratio at 7.675 with 0.31% sigma. The landed string takes each half from two full units in parallel (exactly 8, 0.18% sigma), and C_rep went to two halves of 40 units to bring the trip back to where it was.
+
 
 Crossing ss, 1.62 V, -20 C with the passives low (open)
 -------------------------------------------------------

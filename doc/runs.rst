@@ -224,6 +224,54 @@ Against them the trimmed sample means fit a slope of -0.48 (correlation -0.57) w
 A trim that followed the filter exactly would leave no slope, so the trim may over-correct a term that the sample shares between the filter and the replica (such as the DAC's and the bias's own mismatch), but eight samples are too few to be sure. No run has tested this yet.
 The schematic shows the same pattern: `signoff sim signoff/croleap.toml trim --corner tt --schematic --at temp=-20` with the previous landing's comparator gave untrimmed deviations of -2.6% to +4.1% and trimmed ones of -4.5% to +3.9% on the eight samples, with a correlation of -0.47 between them, so the schematic can carry the search for this term.
 
+Replica offset and the chop (schematic, experiment)
+---------------------------------------------------
+
+The per-sample term of the trim was traced on the schematic at tt with a deck made for the experiment and kept outside the project.
+It held the bias, the core (filter and replica) and the comparator, ran the replica's ramps against vtune as bench ``replica_trip`` does and took the filter's cutoff by AC at three vtune values around the trip, so each sample gave the cutoff at its continuous trip with no SAR step.
+Mismatch was switched on in one block or one group of devices at a time, through copies of the kit's devices and of the leaf blocks with the mismatch terms removed.
+The nominal cutoff at the trip was 956.7 kHz with the two-period sequence.
+
+| Mismatch only in | Samples | Cutoff at the trip, sigma |
+|---|---|---|
+| every block | 24 | 2.16% (vtune at the trip 5.77 mV sigma) |
+| the replica | 16 | 1.78% |
+| the filter | 16 | 0.67% |
+| the bias | 16 | 0.26% |
+| the comparator | 16 | none in the continuous trip (about 0.16% from its offset, section Comparator offset) |
+| the replica's gm_pair | 16 | 1.77% |
+| the replica's CMFB amplifier, C_rep or switches | 16 | under 0.1% each |
+| the gm_pair's loads | 16 | 1.18% |
+| the gm_pair's tails | 16 | 0.81% |
+| the gm_pair's input pair | 16 | 0.45% |
+| the gm_pair's device xm5 | 16 | 0.37% |
+| the gm_pair's cascodes, cascode bias and capacitors | 16 | under 0.1% |
+
+The replica's output offset current is about 0.3 uA (sigma) against a signal current Gm·vin of about 2 uA.
+A current of 0.3 uA injected between the replica outputs of a mismatch-free deck moved the cutoff at the trip by -2.3%, although one chop cancels the offset's own charge.
+The offset moves the plates away from zero at the chop by about I_os·T/C_rep, and the chop then shares that voltage with the capacitance on the replica side of the output switches (CMFB sense gates, drains and the switches themselves).
+
+With four periods a-b-b-a and half the input signal (the taps split in halves of 10.35 um, an earlier state), in the same deck:
+
+| Case | Two periods | a-b-b-a |
+|---|---|---|
+| cutoff at the trip, no mismatch | 956.7 kHz | 954.6 kHz |
+| 0.3 uA injected, each way | ±2.3% | ∓0.7% |
+| mismatch in the replica only | 1.78% sigma (16) | 0.82% sigma (16) |
+| mismatch in every block | 2.16% sigma (24) | 0.90% sigma (24) |
+
+The split halves put the threshold-to-input ratio at 7.675 (7.673 to 7.677 over the corners) with 0.31% sigma (bench ``bias``, 16 samples, tt), against 0.18% for the full units.
+The landed string takes each half from two full units in parallel, which gives exactly 8 with 0.18% sigma.
+With that ratio the Gm at the trip rose 3.8% above the two-period sequence (bench ``replica_trip``, schematic, tt, 42.83 against about 41.25 uS), and C_rep at two halves of 40 units brought it back to 41.18 uS.
+
+The trim on the extracted core with the first cut (split halves, C_rep at 42 units a half), eight fixed-seed samples, `signoff sim signoff/croleap.toml trim --corner slow --samples 8 --at temp=-20`:
+
+| Corner | Codes | fc_high (kHz) | fc_low (kHz) |
+|---|---|---|---|
+| slow, -20 C | 13 to 16 | 997.0 to 1037.7 | 499.7 to 520.2 |
+
+The same corner gave 1007.5 to 1053.2 kHz with the two-period sequence (section Comparator offset). The bias gained devices, so the fixed seeds draw differently and only the spreads compare.
+
 Crossings, extracted core
 -------------------------
 

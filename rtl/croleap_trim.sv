@@ -10,12 +10,14 @@ module croleap_trim (
   output logic       cmp_clk
 );
 
-  typedef enum logic [2:0] {
+  typedef enum logic [3:0] {
     START,
     PRECHARGE_FIRST,
     PRECHARGE_SECOND,
-    INTEGRATE_FIRST,
-    INTEGRATE_SECOND,
+    INTEGRATE_STRAIGHT_FIRST,
+    INTEGRATE_CHOPPED_FIRST,
+    INTEGRATE_CHOPPED_SECOND,
+    INTEGRATE_STRAIGHT_SECOND,
     DECIDE,
     HOLD
   } phase_t;
@@ -52,27 +54,34 @@ module croleap_trim (
           phase <= PRECHARGE_SECOND;
 
         PRECHARGE_SECOND: begin
-          phase <= INTEGRATE_FIRST;
+          phase <= INTEGRATE_STRAIGHT_FIRST;
           pre   <= 1'b0;
           intg  <= 1'b1;
         end
 
-        INTEGRATE_FIRST: begin
-          phase <= INTEGRATE_SECOND;
+        // Straight, chopped, chopped, straight. The replica's offset moves the
+        // plates at both chops by opposite amounts, so the charge shared there
+        // cancels as well as the offset's own charge.
+        INTEGRATE_STRAIGHT_FIRST: begin
+          phase <= INTEGRATE_CHOPPED_FIRST;
           chop  <= 1'b1;
         end
 
-        // Chop stays high through the decision and drops with the next
-        // precharge, so no switch on the replica capacitor moves while the
-        // comparator resolves.
-        INTEGRATE_SECOND: begin
+        INTEGRATE_CHOPPED_FIRST:
+          phase <= INTEGRATE_CHOPPED_SECOND;
+
+        INTEGRATE_CHOPPED_SECOND: begin
+          phase <= INTEGRATE_STRAIGHT_SECOND;
+          chop  <= 1'b0;
+        end
+
+        INTEGRATE_STRAIGHT_SECOND: begin
           phase <= DECIDE;
           intg  <= 1'b0;
         end
 
         DECIDE: begin
-          pre  <= 1'b1;
-          chop <= 1'b0;
+          pre <= 1'b1;
           if (cmp_out)
             trim[trial_bit] <= 1'b0;
           if (trial_bit == 3'd0)

@@ -4,7 +4,7 @@ module trim_analog #(
   parameter real R_DEG     = 21e3,    // degeneration at UNITS_REF (Ohm)
   parameter real UNITS_REF = 143.0,   // DAC units of code 16
   parameter real C_REP     = 10e-12,
-  parameter real V_IN      = 50e-3,   // between the input taps
+  parameter real V_IN      = 25e-3,   // between the input taps
   parameter real V_TH      = 200e-3,  // between the threshold taps
   parameter real OFFSET    = 2e-3,    // replica input offset
   parameter real PERIOD    = 500.0,   // ns
@@ -69,13 +69,14 @@ module trim_analog #(
   endfunction
 
   // TRIP LEVEL
-  // Half a step above the target's ramp, so that the search ends exactly on
-  // the target. Code 31 takes the step below it.
+  // Half a step above the target's ramp after two periods straight and two
+  // chopped, so that the search ends exactly on the target. Code 31 takes the
+  // step below it.
   function automatic real trip_for(logic [4:0] code);
-    real here = plate_after(code, PERIOD, PERIOD);
+    real here = plate_after(code, 2.0 * PERIOD, 2.0 * PERIOD);
     if (code != 5'd31)
-      return (here + plate_after(code + 5'd1, PERIOD, PERIOD)) / 2.0;
-    return here + (here - plate_after(code - 5'd1, PERIOD, PERIOD)) / 2.0;
+      return (here + plate_after(code + 5'd1, 2.0 * PERIOD, 2.0 * PERIOD)) / 2.0;
+    return here + (here - plate_after(code - 5'd1, 2.0 * PERIOD, 2.0 * PERIOD)) / 2.0;
   endfunction
 
   task automatic retarget(logic [4:0] code);

@@ -13,7 +13,7 @@ module trim_reset_case #(
   timeunit 1ns;
   timeprecision 1ps;
 
-  localparam int LAST_EDGE = 28;
+  localparam int LAST_EDGE = 38;
 
   logic       clk;
   logic       cal;

@@ -8,7 +8,7 @@ module trim_tb;
   parameter real R_DEG = 21e3;
 
   localparam real PERIOD    = 500.0;
-  localparam int  LAST_EDGE = 28;     // rising edge after the CAL release that takes the fifth decision
+  localparam int  LAST_EDGE = 38;     // rising edge after the CAL release that takes the fifth decision
   localparam real STOP_TIME = 5000.0;
   localparam int  SHOWN     = 40;     // failures printed in full
 
@@ -99,7 +99,7 @@ module trim_tb;
   end
 
   // COMPARISON TIMING
-  // Each comparison integrates one period straight and one chopped, after two
+  // Each comparison integrates two periods straight and two chopped, after two
   // periods of precharge (the first after CAL, longer). Checked only with the
   // clock running.
   logic timed = 1'b1;
@@ -108,10 +108,10 @@ module trim_tb;
     @(posedge cmp_clk);
     check(clk === 1'b0 && $realtime == last_fall, "cmp_clk rose away from a falling CLK edge");
     if (timed) begin
-      check(analog.window_straight > PERIOD - 0.01 && analog.window_straight < PERIOD + 0.01,
-            $sformatf("integration before the chop lasted %0.3f ns", analog.window_straight));
-      check(analog.window_chopped > PERIOD - 0.01 && analog.window_chopped < PERIOD + 0.01,
-            $sformatf("integration after the chop lasted %0.3f ns", analog.window_chopped));
+      check(analog.window_straight > 2.0 * PERIOD - 0.01 && analog.window_straight < 2.0 * PERIOD + 0.01,
+            $sformatf("straight integration lasted %0.3f ns", analog.window_straight));
+      check(analog.window_chopped > 2.0 * PERIOD - 0.01 && analog.window_chopped < 2.0 * PERIOD + 0.01,
+            $sformatf("chopped integration lasted %0.3f ns", analog.window_chopped));
       if (pulses == 0)
         check(analog.precharge_time > 2.0 * PERIOD - 0.01,
               $sformatf("first precharge lasted %0.3f ns", analog.precharge_time));
@@ -134,24 +134,25 @@ module trim_tb;
   end
 
   // EXPECTED OUTPUTS
-  // Edge 1 and 2 belong to the synchroniser. Each step takes five edges from
-  // edge 3 (two precharge, two integrate, decide), so decisions fall on edges
-  // 8, 13, 18, 23 and 28. With late set, the low half of the period is meant.
+  // Edge 1 and 2 belong to the synchroniser. Each step takes seven edges from
+  // edge 3 (two precharge; integrate straight, chopped, chopped, straight;
+  // decide), so decisions fall on edges 10, 17, 24, 31 and 38. With late set,
+  // the low half of the period is meant.
   function automatic logic [8:0] expected(int edge_count, logic [4:0] code, logic late);
     int         taken, phase;
     logic [4:0] decided;
     logic       comparator_clock;
 
-    phase = (edge_count - 3) % 5;
-    comparator_clock = edge_count >= 3 && edge_count < LAST_EDGE && phase == 4 && late;
+    phase = (edge_count - 3) % 7;
+    comparator_clock = edge_count >= 3 && edge_count < LAST_EDGE && phase == 6 && late;
     if (edge_count >= 3 && edge_count <= LAST_EDGE && phase == 0 && !late && edge_count > 3)
       comparator_clock = 1'b1;
 
-    taken = edge_count < 8 ? 0 : (edge_count >= LAST_EDGE ? 5 : (edge_count - 8) / 5 + 1);
+    taken = edge_count < 10 ? 0 : (edge_count >= LAST_EDGE ? 5 : (edge_count - 10) / 7 + 1);
     decided = taken == 5 ? code : ((code >> (5 - taken)) << (5 - taken)) | (5'd1 << (4 - taken));
     if (edge_count < 3 || edge_count >= LAST_EDGE)
       return {decided, 3'b100, comparator_clock};
-    return {decided, phase < 2, phase == 2 || phase == 3, phase >= 3, comparator_clock};
+    return {decided, phase < 2, phase >= 2 && phase <= 5, phase == 3 || phase == 4, comparator_clock};
   endfunction
 
   function automatic logic [8:0] outputs();
@@ -174,14 +175,15 @@ module trim_tb;
   endtask
 
   // From a CAL release, follow the search to its end and a few periods of
-  // hold. The last trial must still stand at edge 27 (unless a resumed clock
-  // has passed it) and the code at edge 28, and cmp_clk falls at the next
+  // hold. The last trial must still stand at edge 37 (unless a resumed clock
+  // has passed it) and the code at edge 38, and cmp_clk falls at the next
   // falling edge.
   task automatic finish_search(logic [4:0] code, string label);
     if (edges < LAST_EDGE) begin
       wait (edges == LAST_EDGE - 1);
       #100;
-      check(trim === (code | 5'd1), $sformatf("%s: trim %b at edge 27, expected %b", label, trim, code | 5'd1));
+      check(trim === (code | 5'd1), $sformatf("%s: trim %b at edge %0d, expected %b", label, trim, LAST_EDGE - 1,
+                                              code | 5'd1));
     end
     wait (edges == LAST_EDGE);
     #100;
@@ -214,8 +216,8 @@ module trim_tb;
   function automatic logic [4:0] search_result(int stretched_step, real straight_extra, real chopped_extra);
     logic [4:0] code = 5'b10000;
     for (int step = 0; step < 5; step++) begin
-      real straight = PERIOD + (step == stretched_step ? straight_extra : 0.0);
-      real chopped = PERIOD + (step == stretched_step ? chopped_extra : 0.0);
+      real straight = 2.0 * PERIOD + (step == stretched_step ? straight_extra : 0.0);
+      real chopped = 2.0 * PERIOD + (step == stretched_step ? chopped_extra : 0.0);
       if (analog.decision(code, straight, chopped))
         code[4 - step] = 1'b0;
       if (step < 4)
@@ -255,7 +257,7 @@ module trim_tb;
 
     // CAL IN EVERY STATE
     // A first search is cut after interrupt_edge edges (0 is before the first
-    // edge, 1 and 2 the synchroniser, 28 to 30 hold), in the high or the low
+    // edge, 1 and 2 the synchroniser, 38 to 40 hold), in the high or the low
     // half of the period, by a glitch, a pulse inside one period, or the
     // three periods of the datasheet.
     for (int pair = 0; pair < 2; pair++)
@@ -282,10 +284,11 @@ module trim_tb;
 
     // STOPPED CLOCK
     // The outputs hold while CLK stands still, and the search runs on when it
-    // returns. A stop while INTG is high lengthens that integration, and the
-    // larger ramp clears the trial bit. A stop in any other phase leaves the
-    // result as it was, because the model's plates do not leak. The next CAL
-    // pulse gives a whole search.
+    // returns. A stop while INTG is high lengthens the straight integration in
+    // the first and last integration periods and the chopped one in the two
+    // between, and the larger ramp clears the trial bit. A stop in any other
+    // phase leaves the result as it was, because the model's plates do not
+    // leak. The next CAL pulse gives a whole search.
     for (int target_index = 0; target_index < 2; target_index++)
       for (int stop_edge = 1; stop_edge <= LAST_EDGE + 2; stop_edge++)
         for (int late = 0; late < 2; late++) begin
@@ -312,12 +315,12 @@ module trim_tb;
           clock_running = 1'b1;
           #1;
 
-          phase = (stop_edge - 3) % 5;
-          straight_extra = stop_edge >= 3 && stop_edge < LAST_EDGE && phase == 2 ? stall_time : 0.0;
-          chopped_extra = stop_edge >= 3 && stop_edge < LAST_EDGE && phase == 3 ? stall_time : 0.0;
-          spoiled_code = search_result(stop_edge < 3 ? -1 : (stop_edge - 3) / 5, straight_extra, chopped_extra);
+          phase = (stop_edge - 3) % 7;
+          straight_extra = stop_edge >= 3 && stop_edge < LAST_EDGE && (phase == 2 || phase == 5) ? stall_time : 0.0;
+          chopped_extra = stop_edge >= 3 && stop_edge < LAST_EDGE && (phase == 3 || phase == 4) ? stall_time : 0.0;
+          spoiled_code = search_result(stop_edge < 3 ? -1 : (stop_edge - 3) / 7, straight_extra, chopped_extra);
           if (straight_extra + chopped_extra > 0.0)
-            check(spoiled_code[4 - (stop_edge - 3) / 5] === 1'b0,
+            check(spoiled_code[4 - (stop_edge - 3) / 7] === 1'b0,
                   $sformatf("%s: the lengthened integration kept its trial bit", label));
           if (spoiled_code != target)
             spoiled++;

@@ -4,7 +4,7 @@ module trim_cal_restart_tb;
   timeprecision 1ps;
 
   localparam real HALF_PERIOD = 250.0;  // 2 MHz
-  localparam int  LAST_EDGE   = 28;     // edge after the CAL release that takes the last decision
+  localparam int  LAST_EDGE   = 38;     // edge after the CAL release that takes the last decision
   localparam real RESOLVE     = 50.0;   // comparator and SR latch delay after the rising cmp_clk
 
   logic       clk = 1'b0;
@@ -85,12 +85,12 @@ module trim_cal_restart_tb;
 
   // EXPECTED OUTPUTS
   // Edges count from the CAL release. Edges 1 and 2 belong to the
-  // synchroniser, each step has five edges from edge 3, and the fifth
-  // decision is taken at edge 28. The period after edge 3 + 5 * step + 4 is
+  // synchroniser, each step has seven edges from edge 3, and the fifth
+  // decision is taken at edge 38. The period after edge 3 + 7 * step + 6 is
   // the decide period, and cmp_clk is high from its falling edge to the
   // falling edge of the period after it.
   function automatic logic decide_period(int edge_count);
-    return edge_count >= 3 && edge_count < LAST_EDGE && (edge_count - 3) % 5 == 4;
+    return edge_count >= 3 && edge_count < LAST_EDGE && (edge_count - 3) % 7 == 6;
   endfunction
 
   // Outputs in the period after edge_count, in its high half or, with late
@@ -106,12 +106,14 @@ module trim_cal_restart_tb;
     if (edge_count >= LAST_EDGE)
       return {code, 3'b100, comparator_clock};
 
-    step  = (edge_count - 3) / 5;
-    phase = (edge_count - 3) % 5;
+    step  = (edge_count - 3) / 7;
+    phase = (edge_count - 3) % 7;
     trial = 4 - step;
     upper = (code >> (trial + 1)) << (trial + 1);
-    return {upper | (5'd1 << trial), phase < 2, phase == 2 || phase == 3,
-            phase >= 3, comparator_clock};
+
+    // chop in the middle two integration periods
+    return {upper | (5'd1 << trial), phase < 2, phase >= 2 && phase <= 5,
+            phase == 3 || phase == 4, comparator_clock};
   endfunction
 
   function automatic logic [8:0] outputs_now();
@@ -199,7 +201,7 @@ module trim_cal_restart_tb;
 
     // CAL IN EVERY PERIOD
     // The first search is cut by CAL after interrupt_edge edges (0 is the
-    // period between the release and the first edge, 28 and 29 are in hold).
+    // period between the release and the first edge, 38 and 39 are in hold).
     // Pulses start in the high or the low clock phase, and either stay
     // between two edges or span one or two of them.
     for (int pair = 0; pair < 3; pair++)

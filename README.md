@@ -16,7 +16,7 @@ The core (the Gm cells with their common-mode amplifiers, the replica with its c
                      |                 |                 |
       gt1: N1 -> N1 (-)  gl1: NL -> N1 (-)  gl3: N3 -> NL (-)  gt3: N3 -> N3 (-)
 
- IREF, VREF -> bias -> vbn, vbp, vs_rep, taps at +-25 mV and +-100 mV
+ IREF, VREF -> bias -> vbn, vbp, vs_rep, taps at +-12.5 mV and +-100 mV
  taps -> replica Gm and C_rep -> StrongARM -> croleap_trim (SAR) -> TRIM[4:0] -> trim_dac -> vtune (every cell)
  RANGE -> cap banks (the low range adds an equal bank to every node)
 ```
@@ -115,7 +115,7 @@ On a clean clone (commit 7d39ee3), .ci/run took 6,058 s (101 minutes) of wall ti
 | RANGE | digital in | 0 selects 1.00 MHz, 1 selects 500 kHz |
 | TRIM[4:0] | digital out | trim code |
 
-A search takes 27 CLK periods (13.5 us) from the falling edge of CAL, and TRIM then holds until CAL is raised again.
+A search takes 37 CLK periods (18.5 us) from the falling edge of CAL, and TRIM then holds until CAL is raised again.
 CAL must be high from power-up until 5 us after VDD, VREF and IREF have settled, and only then fall. The logic needs no minimum CAL width, so a glitch on CAL restarts the trim.
 With CAL low at power-up the registers wake in an arbitrary state and the filter is not trimmed.
 A CAL pulse during a search restarts it from code 10000.
