@@ -238,7 +238,7 @@ Its reason and the runs that led to it are in the design failures (section Cutof
    * - AB1
      - The plan quoted a cutoff of 954.6 kHz at the trip, which is 4.5% low, so most samples would leave the window.
      - high
-     - That figure is the continuous trip before the SAR, whose threshold sits half a step high. The trim was re-centred by C_rep's unit count on the trim runs (C_rep at two halves of 40 units).
+     - That figure is the continuous trip before the SAR, whose threshold sits half a step high. The trim was re-centred by C_rep's unit count on the trim runs (C_rep at two halves of 40 units). In the CI run of this landing the 48 extracted trim runs gave fc_high from 982.0 to 1043.3 kHz.
      - Trim rows at every corner, temperature end and sample in CI.
    * - AB2
      - The filter's own mismatch (0.67% sigma) and the bias (0.26%) are not touched, so even a perfect replica leaves about 0.72% sigma, against the budget line of ±0.5% at 3 sigma.

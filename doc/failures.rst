@@ -167,8 +167,8 @@ Layout
 - Lone via2 pads at the pins were below the met3 minimum area. They are now 0.5 um square.
 - A wire beside a MIM bottom plate broke Magic's capm spacing (1.34 um to unrelated met3). The top plate now leaves through a met4 tab to a lane 1.35 um from capm.
 
-Cutoff high at slow, -20 C (open)
----------------------------------
+Cutoff high at slow, -20 C (mended in the fourth attempt)
+---------------------------------------------------------
 
 On the extracted core the trimmed cutoff at slow sits about 4% above tt, and with the SAR's one-sided step some samples at slow, -20 C leave the window.
 
@@ -191,7 +191,7 @@ The third attempt looked for the cause before moving C_rep again. It used the sc
   - precharging the cell outputs with the plates.
 - The integration window is short of 2T by less than 1 ns at every corner.
 
-The spread over the 48 runs (961.3 to 1061.2 kHz) is wider than the ±5% window, so no value of C_rep centres it. fc_high and fc_low stay in signoff/pending with their best figures after three recorded attempts. A mend must make the replica's charge follow the filter's node capacitance at every corner. The experiments above did not find such a change.
+The spread over the 48 runs (961.3 to 1061.2 kHz) is wider than the ±5% window, so no value of C_rep centred it. fc_high and fc_low went to signoff/pending with their best figures after three recorded attempts. A mend must make the replica's charge follow the filter's node capacitance at every corner. The experiments above did not find such a change.
 
 A later landing lowered the comparator's random offset from 3.65 to 1.92 mV at 3 sigma and put C_rep at two halves of 42 units (run log, section Comparator offset). Its CI run gave 946.0 to 1053.2 kHz over the 48 runs:
 
@@ -208,6 +208,9 @@ The one chop cancelled the offset's charge, but not the charge that the chop sha
 The fix integrates over four periods (straight, chopped, chopped, straight) with half the input signal, so the two chops see equal and opposite offset voltages and the shared charge cancels too.
 In the same experiment the sigma fell to 0.90%.
 The first cut split the two string resistors beside VREF into halves, which set the threshold-to-input ratio at 7.675 with 0.31% sigma. The landed string takes each half from two full units in parallel (exactly 8, 0.18% sigma), and C_rep went to two halves of 40 units to bring the trip back to where it was.
+Its CI run put all 48 trim runs inside both windows: fc_high from 982.0 to 1043.3 kHz and fc_low from 493.7 to 523.0 kHz (extracted core, run log, section Replica offset and the chop).
+The per-sample term fell from about 1.6% to 0.55% (sigma), and the over-correction slope from -0.48 to 0.01.
+The corner term was not mended: the medians still run from 994.1 kHz (fast, -20 C) to 1027.8 kHz (slow, -20 C), and slow, -20 C keeps 0.6% to the top of the window (sample 5, 1043.3 kHz).
 
 
 Crossing ss, 1.62 V, -20 C with the passives low (open)

@@ -272,6 +272,32 @@ The trim on the extracted core with the first cut (split halves, C_rep at 42 uni
 
 The same corner gave 1007.5 to 1053.2 kHz with the two-period sequence (section Comparator offset). The bias gained devices, so the fixed seeds draw differently and only the spreads compare.
 
+The landed design (exact ratio of 8, C_rep at two halves of 40 units) in the CI run of this landing, 48 trim runs on the extracted core, bench ``trim`` of `signoff run signoff/croleap.toml`:
+
+| Corner | Codes | fc_high median (kHz) | fc_high (kHz) | fc_low (kHz) |
+|---|---|---|---|---|
+| tt, -20 C | 6 to 9 | 1005.7 | 988.2 to 1019.8 | 497.8 to 513.5 |
+| tt, 85 C | 17 to 20 | 998.8 | 982.0 to 1006.1 | 493.7 to 505.5 |
+| slow, -20 C | 13 to 16 | 1027.8 | 1017.3 to 1043.3 | 509.8 to 523.0 |
+| slow, 85 C | 25 to 28 | 1015.0 | 1002.6 to 1020.9 | 501.6 to 510.7 |
+| fast, -20 C | 0 to 2 | 994.1 | 986.2 to 1007.7 | 499.2 to 509.7 |
+| fast, 85 C | 11 to 14 | 1003.8 | 985.4 to 1015.1 | 497.7 to 512.4 |
+
+All 48 runs lie inside both windows: fc_high from 982.0 to 1043.3 kHz and fc_low from 493.7 to 523.0 kHz.
+Two searches at fast, -20 C (samples 4 and 5) end at code 0 with code_at_rail = 1, at 1007.7 and 1000.0 kHz.
+The per-sample term, computed as in section Comparator offset (each sample's deviation from its corner's median, averaged over the runs that did not end at code 0), now runs from -0.65% to +0.76%, about 0.55% sigma over the eight samples against 1.6% before, and the trimmed sample means no longer follow the untrimmed ones (slope 0.01, correlation 0.04).
+The corner term is still there: slow, -20 C sits about 2.5% above tt.
+
+The supply term with the four-period integration, bench ``replica_trip`` on the schematic, `signoff sim signoff/croleap.toml replica_trip --corner C --at vdd=1.62,1.98`:
+
+| Corner | Gm at the trip, 1.62 V (uS) | 1.98 V (uS) | Change |
+|---|---|---|---|
+| tt | 41.657 | 40.914 | -1.8% |
+| slow | 48.009 | 46.680 | -2.8% |
+| fast | 36.669 | 35.880 | -2.2% |
+
+The run at slow, 1.62 V printed repeat_error_mv = 2.15, against 0.12 mV or less at the other five points; it was not looked into.
+
 Crossings, extracted core
 -------------------------
 
