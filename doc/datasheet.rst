@@ -140,48 +140,48 @@ The run's spec/values.csv labels every figure schematic, because a configuration
    * - fc_high
      - -3 dB cutoff, high range, after trim
      - 950 to 1050 kHz
-     - 946.0
-     - 987.8 (median at tt)
-     - 1053.2
+     - 982.0
+     - 1003.8 (median at tt)
+     - 1043.3
      - extracted
-     - CI of this landing, missed on 3 of 48 runs
+     - CI of this landing, met on 48 of 48 runs
    * - fc_low
      - -3 dB cutoff, low range, after trim
      - 475 to 525 kHz
-     - 478.4
-     - 496.9 (median at tt)
-     - 527.9
+     - 493.7
+     - 504.7 (median at tt)
+     - 523.0
      - extracted
-     - CI of this landing, missed on 2 of 48 runs
+     - CI of this landing, met on 48 of 48 runs
    * - dc_gain
      - DC differential gain, the range further from 0 dB
      - -1 to +1 dB
-     - -0.334
-     - -0.093 (median at tt)
-     - +0.124
+     - -0.156
+     - -0.049 (median at tt)
+     - +0.115
      - extracted
      - CI of this landing, met
    * - atten_3fc
      - attenuation at 3 fc, high range
      - at least 26 dB
-     - 28.46
-     - 28.61 (median at tt)
-     - 28.89
+     - 28.39
+     - 28.62 (median at tt)
+     - 29.00
      - extracted
      - CI of this landing, met
    * - hd3
      - 200 mVpp at 100 kHz, the worse range
      - at most -40 dBc
-     - -59.8
-     - -50.1
+     - -57.8
+     - -51.3
      - -49.5
      - extracted
      - CI of this landing, met, stretch (-46 dBc) met too
    * - noise
      - input-referred, 10 kHz to 1 MHz, high range, estimate from .noise at the held code
      - at most 200 uVrms
-     - 100.3
-     - 125.0
+     - 102.9
+     - 121.2
      - 141.5
      - extracted
      - CI of this landing, met, stretch (140 uVrms) missed
@@ -252,24 +252,24 @@ The run's spec/values.csv labels every figure schematic, because a configuration
    * - dc_gain_cm_high, dc_gain_cm_low
      - DC gain with the input common mode at VREF + 10 mV and VREF - 10 mV, tt
      - -1 to +1 dB
-     - -0.420
+     - -0.407
      - –
-     - +0.295
+     - +0.285
      - extracted
      - CI of this landing, met
    * - fc_duty45, fc_duty55
      - fc_high after a trim at 45% and 55% CLK duty, tt, two samples
      - 950 to 1050 kHz
-     - 990.6
-     - 991.6
-     - 992.6
+     - 987.7
+     - 994.3
+     - 1000.8
      - extracted
      - CI of this landing, met
    * - model_fc
      - cutoff of the Verilog-A model against the transistors, same corner and code, high range
      - at most 3%
-     - 0.40
-     - 0.42
+     - 0.38
+     - 0.38
      - 0.45
      - model against extracted
      - CI of this landing, met
@@ -308,26 +308,24 @@ The run's spec/values.csv labels every figure schematic, because a configuration
    * - flow slack rows
      - worst setup and hold slack, slow and fast Liberty one at a time, 5% derate
      - at least 0 ns
-     - 0.122 (hold, fast)
+     - 0.111 (hold, fast)
      - –
-     - 9.905 (setup, fast)
+     - 9.908 (setup, fast)
      - routed logic
-     - CI of this landing, met (setup 9.794 and hold 0.389 ns at slow)
+     - CI of this landing, met (setup 9.803 and hold 0.397 ns at slow)
 
-Unmet rows, as signoff/pending lists them:
+Every locked row except the stretch goal noise_stretch is met in the CI run of this landing.
 
-- fc_high misses at slow, -20 C on 2 of 8 samples (1052.3 and 1053.2 kHz against 1050 kHz) and at fast, -20 C on 1 (946.0 kHz against 950 kHz, at code 0).
-- fc_low misses on the two samples at slow, -20 C, with 527.9 kHz against 525 kHz. The low range follows the high range within 0.5%.
 - noise_stretch misses at fast by 1.5 uVrms. It is a stretch goal and gates nothing.
-- Outside CI, on the extracted core at the crossing ss, 1.62 V, -20 C with res and cap low, fc_high missed on 5 of 8 samples (up to 1107.6 kHz) and fc_low on 6, with the previous landing's comparator (run log, section Crossings on the fixed-seed samples).
+- Outside CI, on the extracted core (run log, section Crossings on the fixed-seed samples), the crossing ss, 1.62 V, -20 C with res and cap low misses fc_high on 6 of 8 samples (up to 1070.6 kHz) and fc_low on 7 (up to 542.1 kHz). The crossing ff, 1.62 V, 85 C with res and cap low misses fc_low on one sample (526.3 kHz). signoff/pending lists both.
 
-The medians of the corners run from 978.8 kHz (tt, 85 C) to 1033.7 kHz (slow, -20 C) on the extracted core, and a random term of about 1.6% (sigma) follows each sample through every corner.
-Runs outside CI split the corner term into a supply term, which is about half of it on the schematic, and a replica term (run log, section Supply and corner terms, continuous).
-The replica follows its own MIM array within 1.5%, while the filter's nodes, of which about 15% is wiring and device capacitance, move less than the MIM.
-Neither term is mended (design failures, section Cutoff high at slow, -20 C).
-At fast, -20 C four of the eight searches end at code 0 (code_at_rail = 1), with fc_high from 946.0 to 984.7 kHz there.
+All 48 trim runs lie inside both windows, but the corner term is still there: the medians of the corners run from 994.1 kHz (fast, -20 C) to 1027.8 kHz (slow, -20 C) on the extracted core, so slow, -20 C keeps 0.6% to the top of the window (sample 5, 1043.3 kHz).
+A random term of about 0.55% (sigma) follows each sample through every corner, down from 1.6% with the two-period integration (run log, section Replica offset and the chop).
+The corner term has a supply part, in which the Gm at which the replica trips falls 1.8 to 2.8% from 1.62 to 1.98 V (bench replica_trip, schematic), and a part of the replica against the filter's nodes: the replica follows its own MIM array within 1.5%, while the filter's nodes, of which about 15% is wiring and device capacitance, move less than the MIM.
+Neither part is mended (design failures, section Cutoff high at slow, -20 C), and signoff/pending lists both.
+At fast, -20 C two of the eight searches end at code 0 (code_at_rail = 1), at 1007.7 and 1000.0 kHz.
 
-The logic bench and the reset test ran in the CI run of this landing (bench logic): no failure in 22,672 checks of the closed-loop bench and no unknown output in 391 checks of the reset test.
+The logic bench and the reset test ran in the CI run of this landing (bench logic): no failure in 29,039 checks of the closed-loop bench and no unknown output in 491 checks of the reset test.
 
 Response
 --------

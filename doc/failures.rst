@@ -218,7 +218,8 @@ Crossing ss, 1.62 V, -20 C with the passives low (open)
 
 On the extracted core the eight fixed-seed samples at this crossing trimmed to 1006.7 to 1107.6 kHz. fc_high missed on 5 of them and fc_low on 6 (run log, section Crossings on the fixed-seed samples).
 The trim is set by the same supply and replica terms as at slow, -20 C, and lands higher here than at the locked slow corner with the passives high.
-It is not mended. The case is listed in signoff/pending.
+With the four-period integration the samples there trimmed to 1035.1 to 1070.6 kHz, missing fc_high on 6 samples and fc_low on 7. The spread is narrower, but the crossing still sits about 2.5% above slow, -20 C, and ff at 1.62 V and 85 C with the passives low now misses fc_low on one sample (526.3 kHz).
+It is not mended. Both cases are listed in signoff/pending.
 
 Tone runs too long on the extracted core
 ----------------------------------------

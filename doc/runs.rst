@@ -362,8 +362,18 @@ Crossings on the fixed-seed samples, extracted core
 
 ss at 1.62 V and -20 C with the passives low trims higher than the locked slow corner with them high. The cutoff there is set by the same replica and supply terms as at slow, -20 C, and it is not mended.
 
+With the four-period integration of this landing, `signoff sim signoff/review/crossings.toml trim --corner C --at temp=T -j 4`, the same eight fixed-seed samples (the seeds draw differently since the bias gained devices). The crossing ff, 1.98 V, -20 C with the passives high was not run again.
+
+| Crossing | Codes | fc_high (kHz) | fc_low (kHz) | dc_gain (dB) | Outside the window |
+|---|---|---|---|---|---|
+| ss, 1.62 V, -20 C, res and cap low | 3 to 6 | 1035.1 to 1070.6 (median 1053.6) | 524.7 to 542.1 | -0.186 to +0.087 | fc_high on 6 samples, fc_low on 7 |
+| ff, 1.62 V, 85 C, res and cap low | 14 to 17 | 1012.8 to 1042.1 (median 1024.9) | 511.2 to 526.3 | -0.264 to -0.056 | fc_low on sample 5 (526.3) |
+
+At ss the spread is narrower than before (10.4 kHz sigma), but the whole crossing sits about 2.5% above slow, -20 C (median 1027.8 kHz), so the corner term alone takes it out of the window. At ff, 1.62 V, 85 C the crossing sits about 2% above fast, 85 C (median 1003.8 kHz), which is the supply term. Neither is mended.
+
 Runs not made
 -------------
 
-- The fixed-seed samples of the trim were run only in CI.
-- Make target `review-runs` was not rerun after the last change to the DAC unit. `gm-code-plot` was rerun in this landing.
+- At the three locked corners the fixed-seed samples of the trim were run only in CI, apart from the first cut of the four-period integration at slow, -20 C (section Replica offset and the chop).
+- Make target `review-runs` was not rerun after the last change to the DAC unit, nor after the change to the four-period integration. Of its runs, only ``replica_trip`` was run again, at tt, slow and fast and at both supply ends (section Replica offset and the chop).
+- The crossing ff, 1.98 V, -20 C with the passives high was not run with the four-period integration.

@@ -5,7 +5,7 @@ It passes 1.00 MHz (high range) or 500 kHz (low range), and a start-up trim hold
 The filter is a leapfrog simulation of a doubly terminated ladder (shunt C, series L, shunt C) built from seven identical Gm cells, with the input cell doubled to remove the 6 dB termination loss.
 One tuning voltage sets the degeneration of every cell, so all poles move together.
 Each filter node has one common-mode amplifier that drives the loads of every cell on it.
-The trim compares a replica integrator against the bench clock: a replica cell charges a replica capacitor for two clock periods, a StrongARM comparator whose preamplifier compares each plate with its own threshold tap checks the ramp, and a 5-bit SAR in SystemVerilog steps a segmented current DAC that sets the tuning voltage.
+The trim compares a replica integrator against the bench clock: a replica cell charges a replica capacitor for four clock periods (straight, chopped, chopped, straight), a StrongARM comparator whose preamplifier compares each plate with its own threshold tap checks the ramp, and a 5-bit SAR in SystemVerilog steps a segmented current DAC that sets the tuning voltage.
 The node capacitors and the replica capacitor are arrays of one 5 um MIM unit.
 The core (the Gm cells with their common-mode amplifiers, the replica with its capacitor and switches, and the three capacitor banks) is drawn by one klayout.db script, layout/croleap_core.py.
 
@@ -42,13 +42,13 @@ The range gives the least and greatest value over the runs of the row.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
-| fc_high, -3 dB cutoff, high range | 950 to 1050 kHz | 946.0 to 1053.2 kHz | slow, -20 C, sample 8 and fast, -20 C, sample 3 | missed on 3 of 48 runs (extracted), pending |
-| fc_low, -3 dB cutoff, low range | 475 to 525 kHz | 478.4 to 527.9 kHz | slow, -20 C, sample 8 | missed on 2 of 48 runs (extracted), pending |
-| dc_gain, DC differential gain | -1 to +1 dB | -0.334 to +0.124 dB | fast, -20 C, sample 4 | met (extracted) |
-| atten_3fc, attenuation at 3 fc | at least 26 dB | 28.46 to 28.89 dB | slow, 85 C, sample 4 | met (extracted) |
-| hd3, 200 mVpp at 100 kHz, worse range | at most -40 dBc | -59.8 to -49.5 dBc | fast | met (extracted) |
+| fc_high, -3 dB cutoff, high range | 950 to 1050 kHz | 982.0 to 1043.3 kHz | slow, -20 C, sample 5 | met on 48 of 48 runs (extracted) |
+| fc_low, -3 dB cutoff, low range | 475 to 525 kHz | 493.7 to 523.0 kHz | slow, -20 C, sample 5 | met on 48 of 48 runs (extracted) |
+| dc_gain, DC differential gain | -1 to +1 dB | -0.156 to +0.115 dB | fast, -20 C, sample 5 | met (extracted) |
+| atten_3fc, attenuation at 3 fc | at least 26 dB | 28.39 to 29.00 dB | slow, -20 C, sample 5 | met (extracted) |
+| hd3, 200 mVpp at 100 kHz, worse range | at most -40 dBc | -57.8 to -49.5 dBc | fast | met (extracted) |
 | hd3_stretch | at most -46 dBc | -49.5 dBc | fast | met (extracted, gates nothing) |
-| noise, input-referred, 10 kHz to 1 MHz | at most 200 uVrms | 100.3 to 141.5 uVrms | fast | met (extracted, estimate from .noise) |
+| noise, input-referred, 10 kHz to 1 MHz | at most 200 uVrms | 102.9 to 141.5 uVrms | fast | met (extracted, estimate from .noise) |
 | noise_stretch | at most 140 uVrms | 141.5 uVrms | fast | missed (extracted, stretch, gates nothing) |
 | idd, supply current at tt | at most 1.4 mA | 0.669 mA | tt | met (schematic, from a transient) |
 | function_tt, gain at 1 MHz against 100 kHz | -3.73 to -2.42 dB | -3.388 dB | tt | met (schematic) |
@@ -59,22 +59,21 @@ The range gives the least and greatest value over the runs of the row.
 | cmfb_pm_replica_integrate, cmfb_pm_replica_short (project rows) | at least 45 degrees | 49.2 to 61.0 degrees | fast, -20 C | met (schematic) |
 | bias_follower_pm (project row) | at least 45 degrees | 64.7 to 71.3 degrees | fast, -20 C | met (schematic) |
 | bank_switch (project row) | at most 200 Ohm | 36.9 to 182.3 Ohm | slow, -20 C | met (schematic) |
-| dc_gain_cm_high / dc_gain_cm_low, input at VREF ± 10 mV (project rows) | -1 to +1 dB | -0.420 / +0.295 dB | tt | met (extracted) |
-| fc_duty45 / fc_duty55, trim at 45% and 55% duty (project rows) | 950 to 1050 kHz | 990.6 to 992.6 kHz | tt, 2 samples | met (extracted) |
-| model_fc, model against transistors, high range | 0 to 3% | 0.40 to 0.45% | fast | met (model against extracted) |
+| dc_gain_cm_high / dc_gain_cm_low, input at VREF ± 10 mV (project rows) | -1 to +1 dB | -0.407 / +0.285 dB | tt | met (extracted) |
+| fc_duty45 / fc_duty55, trim at 45% and 55% duty (project rows) | 950 to 1050 kHz | 987.7 to 1000.8 kHz, the same code at both duty cycles | tt, 2 samples | met (extracted) |
+| model_fc, model against transistors, high range | 0 to 3% | 0.38 to 0.45% | fast | met (model against extracted) |
 | model_cl_c1, CL/C1 that the model reads (project row) | 1.89 to 2.05 | 1.943 to 1.985 | fast | met (extracted) |
 | logic_bench, failed checks of the closed-loop logic bench | 0 | 0 | | met (RTL, Verilator) |
 | logic_reset, unknown outputs after CAL | 0 | 0 | | met (RTL, Icarus) |
 | flow_route, routing violations | 0 | 0 | | met (routed logic) |
-| flow_setup_slow / flow_setup_fast | at least 0 ns | 9.79 / 9.91 ns | slow | met (routed logic, 5% derate) |
-| flow_hold_slow / flow_hold_fast | at least 0 ns | 0.389 / 0.122 ns | fast | met (routed logic, 5% derate) |
+| flow_setup_slow / flow_setup_fast | at least 0 ns | 9.80 / 9.91 ns | slow | met (routed logic, 5% derate) |
+| flow_hold_slow / flow_hold_fast | at least 0 ns | 0.397 / 0.111 ns | fast | met (routed logic, 5% derate) |
 
-The trimmed cutoff leaves the window at both ends: two samples at slow, -20 C lie above it (1052.3 and 1053.2 kHz) and one at fast, -20 C below it (946.0 kHz at code 0).
-Two terms and the step add up here. The medians of the corners run from 978.8 kHz (tt, 85 C) to 1033.7 kHz (slow, -20 C). On top of that comes a random term of about 1.6% (sigma) that stays with the sample at every corner: sample 6 sits 1.8 to 4.6% above its corner's median and sample 3 sits 0.8 to 3.8% below it.
-Runs outside CI split the corner term into a supply term (slow runs at 1.62 V), which is about half of it on the schematic, and a term in the replica against the filter's nodes. The comparator's offset is a small part of the random term now.
-Neither term is mended after three recorded attempts, so fc_high and fc_low stay in signoff/pending with their best figures (design failures, section Cutoff high at slow, -20 C).
-Outside CI (extracted core, run log, section Crossings on the fixed-seed samples, previous comparator), the crossing ss, 1.62 V, -20 C with res and cap low missed fc_high on 5 of its 8 samples (up to 1107.6 kHz), which is listed in signoff/pending.
-At fast, -20 C four of the eight searches end at code 0 (code_at_rail = 1), with fc_high from 946.0 to 984.7 kHz there. Sample 3's replica asks for a lower Gm than code 0 gives, so a wider DAC range would have put its cutoff lower still.
+All 48 trim runs lie inside both windows. The medians of the corners run from 994.1 kHz (fast, -20 C) to 1027.8 kHz (slow, -20 C), so the corner term is still there, and slow, -20 C keeps 0.6% to the top of the window (sample 5, 1043.3 kHz).
+The random term that follows each sample through the corners is about 0.55% (sigma) of the cutoff, down from 1.6% in the previous landing. Most of it had been the replica's own offset current, which shifted charge at its one chop. The replica now integrates over four periods (straight, chopped, chopped, straight) with half the input signal, so that charge cancels too. This is the fourth recorded attempt on the cutoff (design failures, section Cutoff high at slow, -20 C; run log, section Replica offset and the chop).
+The corner term has a supply part (the Gm at which the replica trips falls 1.8 to 2.8% from 1.62 to 1.98 V, bench replica_trip, schematic) and a part of the replica against the filter's nodes. Neither is mended, and both are listed in signoff/pending.
+At fast, -20 C two of the eight searches end at code 0 (code_at_rail = 1), at 1007.7 and 1000.0 kHz.
+Outside CI (extracted core, run log, section Crossings on the fixed-seed samples), the crossing ss, 1.62 V, -20 C with res and cap low misses fc_high on 6 of its 8 samples (up to 1070.6 kHz) and fc_low on 7, and ff, 1.62 V, 85 C with res and cap low misses fc_low on one (526.3 kHz). Both come from the corner term, and both are listed in signoff/pending.
 The comparator's random offset is 1.92 mV at 3 sigma over 16 fixed-seed samples at tt (bench strongarm, schematic, outside CI; run log, section Comparator offset), against a budget line of 2 mV, and its kickback is 0.061 mV or less at every corner and at 1.62 V.
 The Verilog-A model is 0.4% low at every corner, because it takes its node capacitances from the netlist and counts wiring to cell-internal nets as to ground.
 The noise figure is an estimate from .noise at the held code, because ngspice has no periodic noise analysis.
@@ -85,7 +84,7 @@ Its area is 161,390 um2 (about 483 by 335 um), from the same CI run.
 
 ![Drawn core](doc/layout.png)
 
-The trim logic goes through the stock sky130_fd_sc_hd OpenROAD flow (flow/) to a routed block of 71 cells and 16 taps on a 50 by 50 um die, timed one corner at a time on the slow and fast Liberty with a 5% derate.
+The trim logic goes through the stock sky130_fd_sc_hd OpenROAD flow (flow/) to a routed block of 75 cells and 16 taps on a 50 by 50 um die, timed one corner at a time on the slow and fast Liberty with a 5% derate.
 
 Four planted faults, each a patch in tests/faults/ applied to a copy, were caught in the same CI run:
 
