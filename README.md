@@ -97,8 +97,9 @@ Four planted faults, each a patch in tests/faults/ applied to a copy, were caugh
 
 The datasheet is doc/datasheet.rst. Runs made outside CI, with their commands, are in the run log, the review findings with the run that covers each are in the design review, and the design failures are in their own notes, all under doc/.
 
-The rows that are not met are listed in signoff/pending, which CI prints.
-On a clean clone (commit 7d39ee3), .ci/run took 6,058 s (101 minutes) of wall time on 8 cores and ended with exit 0, against an aim of 30 minutes. The rows of croleap.toml took 5,040 s, mostly the 48 extracted trim runs of about 9 minutes each, and its three planted faults 966 s.
+Both configurations ended SIGNOFF PASS in that run: croleap.toml with all 30 items of its spec check and its three planted faults, and croleap_core.toml with DRC, LVS, extraction, its row and its fault. The only locked row that is missed is the stretch goal noise_stretch, which gates nothing.
+signoff/pending, which CI prints, keeps the project's own open items: the trim at two crossings, the corner, supply and random terms of the trim, and the CI time.
+On a clean clone (commit 81c0305), .ci/run took 8,169 s (136 minutes) of wall time on 8 cores and ended with exit 0, against an aim of 30 minutes. The rows of croleap.toml took 7,264 s, mostly the 48 extracted trim runs of about 13 minutes each for eight at a time, and its three planted faults 867 s. For about 85 of those minutes the cores were shared with the two crossing runs of the run log, four ngspice runs at a time.
 
 ## Pins
 
