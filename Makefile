@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test pytest signoff tt clean
+.PHONY: all build test pytest signoff bench-times tt clean
 
 all: build
 
@@ -16,8 +16,19 @@ pytest:
 signoff: build
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
+		start=$$(date +%s); \
 		signoff run $$config || status=1; \
+		echo "== $$config took $$(( $$(date +%s) - start )) s"; \
+		$(MAKE) --no-print-directory bench-times CONFIG=$$(basename $$config .toml); \
 	done; exit $$status
+
+# ngspice wall time of every command-bench run of the last signoff run, from the figures each run printed
+bench-times:
+	@for log in build/signoff/$(CONFIG)/spec/*/*/command.log; do \
+		[ -f "$$log" ] || continue; \
+		awk -v run="$$(dirname $${log#build/signoff/$(CONFIG)/spec/})" \
+			'/_seconds = / { total += $$3; parts = parts " " $$1 "=" $$3 } END { if (total) printf "%-48s %7.1f s  %s\n", run, total, parts }' "$$log"; \
+	done
 
 test: build pytest signoff
 

@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -44,7 +45,11 @@ class Run:
         self.corner = os.environ.get("SIGNOFF_CORNER", "?")
         self.seed = os.environ.get("SIGNOFF_SEED", "")
         (self.folder / ".spiceinit").write_text(SPICEINIT)
-        self.drawn = bool(re.search(r"^\s*\.subckt\s+croleap_core\b", pathlib.Path(self.netlist).read_text(), re.M | re.I))
+        # signoff brings croleap_core with the leaf blocks, drawn or as its schematic under --schematic;
+        # only the extracted one holds the kit's devices itself
+        core = re.search(r"^\s*\.subckt\s+croleap_core\b(.*?)^\s*\.ends", pathlib.Path(self.netlist).read_text(), re.M | re.I | re.S)
+        self.core_supplied = core is not None
+        self.drawn = self.core_supplied and re.search(r"^\s*x\S*\s.*\bsky130_fd_pr__", core.group(1), re.M | re.I) is not None
         print(f"core_extracted = {int(self.drawn)}")
 
     def includes(self, logic=True, replaced=None):
@@ -54,7 +59,7 @@ class Run:
         for cell in UPPER_LEVELS:
             if cell == "trim_logic" and not logic:
                 continue
-            if cell in DRAWN and self.drawn:
+            if cell in DRAWN and self.core_supplied:
                 continue
             if cell in replaced:
                 lines.append(replaced[cell])
@@ -73,12 +78,15 @@ class Run:
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
         log_path = self.folder / f"{name}.log"
+        started = time.monotonic()
         try:
             result = subprocess.run(
                 ["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True, timeout=60 * minutes
             )
         except subprocess.TimeoutExpired:
             raise SystemExit(f"{name}: ngspice ran past {minutes} minutes")
+        # wall time of each ngspice run, for the CI log
+        print(f"{name}_seconds = {time.monotonic() - started:.1f}")
         log = result.stdout + result.stderr
         log_path.write_text(log)
         bad = [line for line in log.splitlines() if ERROR_LINE.search(line)]
@@ -204,6 +212,10 @@ def tone_drive(tones, delay=0.0):
         for amplitude, frequency in tones
     ]
 
+
+# Transients use KLU, which factors and solves the extracted core about three times faster than Sparse 1.3.
+# It is never set in a deck with .noise, which it breaks.
+TRANSIENT_SOLVER = "option klu"
 
 # operating point at a held code; the search run's end must reproduce it
 HELD_STATE = """op

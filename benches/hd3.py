@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-from croleap_bench import Run, held_logic, stimulus, tone_drive
+from croleap_bench import TRANSIENT_SOLVER, Run, held_logic, stimulus, tone_drive
 from croleap_meas.distortion import hd3_dbc, worst_dbc
 from croleap_meas.errors import MeasurementError
 from croleap_meas.spice import read_table
@@ -25,6 +25,7 @@ def distortion(run, code, range_high):
 set wr_singlescale
 set wr_vecnames
 save outp outn
+{TRANSIENT_SOLVER}
 tran 2n {stop:.6g} 0 10n
 let out = v(outp) - v(outn)
 wrdata {record} out

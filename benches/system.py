@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-from croleap_bench import CODE_FROM_PINS, CLOCK_PERIOD, LOGIC_ALIVE, Run, check_logic_alive, stimulus, tone_drive
+from croleap_bench import CODE_FROM_PINS, CLOCK_PERIOD, LOGIC_ALIVE, TRANSIENT_SOLVER, Run, check_logic_alive, stimulus, tone_drive
 from croleap_meas.errors import MeasurementError
 from croleap_meas.lockin import gain_db
 from croleap_meas.spice import figure, read_table
@@ -26,6 +26,7 @@ def main():
 set wr_singlescale
 set wr_vecnames
 save vdd inp inn outp outn trim0 trim1 trim2 trim3 trim4 vsupply#branch xdut.pre
+{TRANSIENT_SOLVER}
 tran 2n {stop:.6g} 0 10n
 {CODE_FROM_PINS}
 {LOGIC_ALIVE}meas tran supply_current avg i(vsupply) from={start:.6g} to={stop:.6g}

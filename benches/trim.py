@@ -3,7 +3,9 @@ import argparse
 
 import numpy as np
 
-from croleap_bench import CODE_FROM_PINS, CLOCK_PERIOD, HELD_STATE, LOGIC_ALIVE, Run, ac_drive, check_logic_alive, held_logic, stimulus
+from croleap_bench import (
+    CODE_FROM_PINS, CLOCK_PERIOD, HELD_STATE, LOGIC_ALIVE, TRANSIENT_SOLVER, TRIM_BITS, Run, ac_drive, check_logic_alive, held_logic, stimulus,
+)
 from croleap_meas.errors import MeasurementError
 from croleap_meas.ladder import fit_ladder
 from croleap_meas.response import attenuation, cutoff, magnitude_db, worst_from_zero
@@ -12,30 +14,47 @@ from croleap_meas.spice import complex_column, figure, read_table
 CAL_RELEASE = 3e-6
 SEARCH_PERIODS = 37
 UNTRIMMED_CODE = 16
+# ngspice lowers trtol from 7 to 1 wherever XSPICE devices stand, as the logic's bridges do. The search
+# keeps the default of 7 and a 20 ns step limit; against trtol = 1 and 5 ns, each decision's overdrive
+# moved by 27 uV at most at tt, slow and fast, and the run takes about half the time.
+SEARCH_STEPPING = "option xtrtol=7"
+SEARCH_STEP_LIMIT = 20e-9
 
 
 def search(run, duty, input_cm_mv=0.0):
     """Trim transient with the logic in the loop; returns the code and the held state at the end."""
     stop = CAL_RELEASE + (SEARCH_PERIODS + 3) * CLOCK_PERIOD
     window = f"{stop - 2 * CLOCK_PERIOD:.6g} {stop:.6g}"
+    # comparator overdrive, plates against their threshold taps, at each decision's clock edge
+    decisions = "\n".join(
+        f"meas tran decision{step}_mv find overdrive when v(xdut.cmp_clk)={run.vdd / 2:g} rise={step}\n"
+        f'echo "decision{step}_mv = $&decision{step}_mv"'
+        for step in range(1, TRIM_BITS + 1)
+    )
     deck = f"""Croleap trim search with the logic in the loop
 {run.includes(logic=True)}
 {stimulus(run.vdd, cal_release=CAL_RELEASE, duty=duty, input_cm_mv=input_cm_mv)}
 .control
-save vdd outp outn trim0 trim1 trim2 trim3 trim4 xdut.vtune xdut.pre
-tran 1n {stop:.6g} 0 5n
+save vdd outp outn trim0 trim1 trim2 trim3 trim4 xdut.vtune xdut.pre xdut.repp xdut.repn xdut.vthp xdut.vthn xdut.cmp_clk
+{TRANSIENT_SOLVER}
+{SEARCH_STEPPING}
+tran 1n {stop:.6g} 0 {SEARCH_STEP_LIMIT:g}
 {CODE_FROM_PINS}
 let differential = v(outp) - v(outn)
 meas tran offset_v avg differential from={window.split()[0]} to={window.split()[1]}
 meas tran vtune_v avg v(xdut.vtune) from={window.split()[0]} to={window.split()[1]}
 echo "offset_v = $&offset_v"
 echo "vtune_v = $&vtune_v"
+let overdrive = 1000 * (v(xdut.repp) - v(xdut.repn) - v(xdut.vthp) + v(xdut.vthn))
+{decisions}
 {LOGIC_ALIVE}
 .endc
 .end
 """
     found = run.simulate("search", deck)
     check_logic_alive(run, found, "search")
+    for step in range(1, TRIM_BITS + 1):
+        print(f"decision{step}_mv = {figure(found, f'decision{step}_mv'):.4f}")
     return int(round(figure(found, "code"))), figure(found, "offset_v"), figure(found, "vtune_v")
 
 

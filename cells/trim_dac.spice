@@ -14,328 +14,40 @@ XMbd vbd vbd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 p
 * b4 and b3 pick the segment, and b2..b0 add 4, 2 and 1 of its steps. The steps grow as 4, 6, 9 and 13
 * units, so each is 1.7 to 3.3% of Gm. Segments below the chosen one run in full, their bit branches
 * plus a completing branch of one step.
+* A branch of N units is one instance with m = N, so each copy keeps the unit's geometry. The copies
+* share one mismatch draw, and mult = N scales it to the spread of the mean of N separate units.
 
 * offset, 63 units
-XMuoff_1 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_2 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_3 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_4 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_5 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_6 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_7 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_8 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_9 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_10 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_11 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_12 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_13 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_14 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_15 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_16 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_17 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_18 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_19 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_20 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_21 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_22 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_23 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_24 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_25 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_26 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_27 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_28 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_29 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_30 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_31 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_32 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_33 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_34 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_35 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_36 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_37 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_38 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_39 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_40 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_41 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_42 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_43 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_44 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_45 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_46 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_47 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_48 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_49 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_50 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_51 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_52 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_53 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_54 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_55 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_56 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_57 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_58 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_59 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_60 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_61 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_62 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMuoff_63 off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMuoff off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=63 m=63
 
 * segment 0, steps of 4 units
-XMus0b0_1 s0b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus0b0_2 s0b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus0b0_3 s0b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus0b0_4 s0b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus0b1_1 s0b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus0b1_2 s0b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus0b1_3 s0b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus0b1_4 s0b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus0b1_5 s0b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus0b1_6 s0b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus0b1_7 s0b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus0b1_8 s0b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus0b2_1 s0b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus0b2_2 s0b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus0b2_3 s0b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus0b2_4 s0b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus0b2_5 s0b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus0b2_6 s0b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus0b2_7 s0b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus0b2_8 s0b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus0b2_9 s0b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus0b2_10 s0b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus0b2_11 s0b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus0b2_12 s0b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus0b2_13 s0b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus0b2_14 s0b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus0b2_15 s0b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus0b2_16 s0b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus0b0 s0b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=4 m=4
+XMus0b1 s0b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=8 m=8
+XMus0b2 s0b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=16 m=16
 
 * segment 0 completion
-XMus0x_1 s0x vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus0x_2 s0x vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus0x_3 s0x vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus0x_4 s0x vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus0x s0x vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=4 m=4
 
 * segment 1, steps of 6 units
-XMus1b0_1 s1b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b0_2 s1b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b0_3 s1b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b0_4 s1b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b0_5 s1b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b0_6 s1b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b1_1 s1b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b1_2 s1b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b1_3 s1b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b1_4 s1b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b1_5 s1b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b1_6 s1b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b1_7 s1b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b1_8 s1b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b1_9 s1b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b1_10 s1b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b1_11 s1b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b1_12 s1b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b2_1 s1b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b2_2 s1b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b2_3 s1b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b2_4 s1b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b2_5 s1b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b2_6 s1b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b2_7 s1b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b2_8 s1b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b2_9 s1b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b2_10 s1b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b2_11 s1b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b2_12 s1b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b2_13 s1b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b2_14 s1b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b2_15 s1b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b2_16 s1b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b2_17 s1b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b2_18 s1b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b2_19 s1b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b2_20 s1b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b2_21 s1b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b2_22 s1b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b2_23 s1b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1b2_24 s1b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus1b0 s1b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=6 m=6
+XMus1b1 s1b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=12 m=12
+XMus1b2 s1b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=24 m=24
 
 * segment 1 completion
-XMus1x_1 s1x vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1x_2 s1x vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1x_3 s1x vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1x_4 s1x vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1x_5 s1x vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus1x_6 s1x vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus1x s1x vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=6 m=6
 
 * segment 2, steps of 9 units
-XMus2b0_1 s2b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b0_2 s2b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b0_3 s2b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b0_4 s2b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b0_5 s2b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b0_6 s2b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b0_7 s2b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b0_8 s2b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b0_9 s2b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b1_1 s2b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b1_2 s2b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b1_3 s2b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b1_4 s2b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b1_5 s2b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b1_6 s2b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b1_7 s2b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b1_8 s2b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b1_9 s2b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b1_10 s2b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b1_11 s2b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b1_12 s2b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b1_13 s2b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b1_14 s2b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b1_15 s2b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b1_16 s2b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b1_17 s2b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b1_18 s2b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_1 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_2 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_3 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_4 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_5 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_6 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_7 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_8 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_9 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_10 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_11 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_12 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_13 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_14 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_15 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_16 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_17 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_18 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_19 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_20 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_21 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_22 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_23 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_24 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_25 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_26 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_27 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_28 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_29 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_30 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_31 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_32 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_33 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_34 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_35 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2b2_36 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus2b0 s2b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=9 m=9
+XMus2b1 s2b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=18 m=18
+XMus2b2 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=36 m=36
 
 * segment 2 completion
-XMus2x_1 s2x vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2x_2 s2x vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2x_3 s2x vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2x_4 s2x vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2x_5 s2x vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2x_6 s2x vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2x_7 s2x vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2x_8 s2x vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus2x_9 s2x vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus2x s2x vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=9 m=9
 
 * segment 3, steps of 13 units
-XMus3b0_1 s3b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b0_2 s3b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b0_3 s3b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b0_4 s3b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b0_5 s3b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b0_6 s3b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b0_7 s3b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b0_8 s3b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b0_9 s3b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b0_10 s3b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b0_11 s3b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b0_12 s3b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b0_13 s3b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b1_1 s3b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b1_2 s3b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b1_3 s3b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b1_4 s3b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b1_5 s3b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b1_6 s3b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b1_7 s3b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b1_8 s3b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b1_9 s3b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b1_10 s3b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b1_11 s3b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b1_12 s3b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b1_13 s3b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b1_14 s3b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b1_15 s3b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b1_16 s3b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b1_17 s3b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b1_18 s3b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b1_19 s3b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b1_20 s3b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b1_21 s3b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b1_22 s3b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b1_23 s3b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b1_24 s3b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b1_25 s3b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b1_26 s3b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_1 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_2 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_3 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_4 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_5 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_6 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_7 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_8 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_9 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_10 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_11 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_12 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_13 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_14 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_15 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_16 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_17 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_18 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_19 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_20 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_21 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_22 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_23 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_24 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_25 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_26 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_27 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_28 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_29 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_30 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_31 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_32 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_33 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_34 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_35 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_36 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_37 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_38 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_39 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_40 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_41 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_42 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_43 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_44 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_45 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_46 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_47 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_48 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_49 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_50 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_51 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMus3b2_52 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMus3b0 s3b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=13 m=13
+XMus3b1 s3b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=26 m=26
+XMus3b2 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=52 m=52
 
 * BRANCH SWITCHES
 * An unused branch is steered into the dump diode rather than left open. An open unit falls into

@@ -334,8 +334,9 @@ def row_cell(name, model, parameters, nmos, pmos, columns=(), rows=0, widest=WID
     ups = list(dict.fromkeys(column[0] for column in columns))
     links = {net: 1.0 + (2 + len(jumps) + index) * LANE for index, net in enumerate(ups)}
     start = 1.0 + (len(jumps) + len(links) + 2) * LANE + 0.5
-    nmos_height = max([0] + [snap(w / fingers(w, widest)) for _, w in parts(nmos, devices)])
-    pmos_height = max([0] + [snap(w / fingers(w, widest)) for _, w in parts(pmos, devices)])
+    widest_n, widest_p = widest if isinstance(widest, tuple) else (widest, widest)
+    nmos_height = max([0] + [snap(w / fingers(w, widest_n)) for _, w in parts(nmos, devices)])
+    pmos_height = max([0] + [snap(w / fingers(w, widest_p)) for _, w in parts(pmos, devices)])
     nmos_edge = 1.2 + nmos_height
 
     def draw(cell, plans):
@@ -344,7 +345,7 @@ def row_cell(name, model, parameters, nmos, pmos, columns=(), rows=0, widest=WID
         pmos_edge = channel.top + 1.3
         right = start
 
-        def place(entries, y, side):
+        def place(entries, y, side, widest):
             nonlocal right
             x = start
             for device, width in parts(entries, devices):
@@ -355,9 +356,9 @@ def row_cell(name, model, parameters, nmos, pmos, columns=(), rows=0, widest=WID
                 x = x_end + 0.8
             right = max(right, x)
 
-        place(nmos, nmos_edge, 1)
+        place(nmos, nmos_edge, 1, widest_n)
         if pmos:
-            place(pmos, pmos_edge, -1)
+            place(pmos, pmos_edge, -1, widest_p)
         top = pmos_edge + pmos_height + 0.7 if pmos else channel.top
         # TAPS AND RAILS
         if nmos:
@@ -469,13 +470,15 @@ SWITCH_DEVICES = {name: device for name, device in REPLICA["devices"].items() if
 CIRCUITS["replica_switches"] = {"devices": SWITCH_DEVICES, "params": {}, "ports": REPLICA["ports"] + ["rin_p", "rin_n", "rout_p", "rout_n"]}
 SWITCHES = ["msnp", "mtnp", "mtnn", "msnn"], ["mspp", "mtpp", "mtpn", "mspn"]
 BANK_ROWS = 22
+# Wider fingers (NMOS, PMOS) cut the extracted core's device count and so the trim search's run time.
+# The cells' PMOS rows at 10 um would take the core past its area goal, and the banks' few NMOS fingers keep 5 um.
 RECIPES = {
-    "gm_pair": {"nmos": ["m10", "m3", "m1/2", "m2/2", "m5", "m2/2", "m1/2", "m4", "m6", "m7", "m9"], "pmos": ["m8", "m11", "m13", "m14", "m12"]},
+    "gm_pair": {"nmos": ["m10", "m3", "m1/2", "m2/2", "m5", "m2/2", "m1/2", "m4", "m6", "m7", "m9"], "pmos": ["m8", "m11", "m13", "m14", "m12"], "widest": (10.0, 5.0)},
     "cmfb_amp": {"nmos": ["m5", "m1", "m3", "m4", "m2", "m6"], "pmos": ["m7", "m8"], "widest": 10.0},
     "crep_array": {"nmos": [], "pmos": [], "columns": replica_columns(6), "rows": 6},
     "replica_switches": {"nmos": [name for name, device in SWITCH_DEVICES.items() if device["model"].startswith("nfet")],
                          "pmos": [name for name, device in SWITCH_DEVICES.items() if device["model"].startswith("pfet")]},
-    **{f"cap_bank_{node}": {"nmos": SWITCHES[0], "pmos": SWITCHES[1], "columns": node_columns(node, BANK_ROWS), "rows": BANK_ROWS} for node in NODES},
+    **{f"cap_bank_{node}": {"nmos": SWITCHES[0], "pmos": SWITCHES[1], "columns": node_columns(node, BANK_ROWS), "rows": BANK_ROWS, "widest": (5.0, 10.0)} for node in NODES},
 }
 DRAWN = {}
 
