@@ -227,3 +227,18 @@ Tone runs too long on the extracted core
 On the extracted core the HD3 bench's 60 us tone run with the clock running had not finished after 10 minutes in the first CI run of this landing, and the bench's two tone runs and its trim would have passed its 30-minute limit.
 The clock's 1 ns edges set the time step. The tone runs now hold CLK low once TRIM holds and take one settling and two measured periods, and each ran in about 2 minutes.
 The system and start-up benches, whose transients need the clock, run on the schematic core for the same reason.
+
+Extracted-core flag on schematic runs
+-------------------------------------
+
+Bench runs with `--schematic` printed core_extracted = 1, because the flag only asked whether the netlist from signoff held a croleap_core subcircuit, and under `--schematic` signoff brings the core's own schematic too.
+The simulations were right, since either netlist stands in for the drawn levels, but the label was wrong.
+The flag now also asks that the subcircuit hold the kit's devices itself, which only the extracted netlist does.
+
+Trim search too slow for CI
+---------------------------
+
+One trim run on the extracted core took about 13 minutes with eight in parallel, and the 63 searches of a CI run put it at 6,302 to 8,169 s against an aim of 1,800 s.
+Three quarters of a search went into loading devices: the drawn core held 1,066 MOSFETs as 5 um fingers, the DAC 346 current units as separate instances, and ngspice had lowered trtol to 1 because of the logic's XSPICE bridges.
+The transients now use KLU, the DAC's branches are one kit instance each with m and mult, the cells' NMOS and the banks' PMOS are drawn as 10 um fingers, and the search runs at trtol 7 with a 20 ns step limit.
+The codes and decision overdrives that show each change are in the run log (section Trim run time, extracted core).

@@ -318,6 +318,156 @@ The search deck of bench ``trim`` at tt on the extracted core, run three ways si
 All three found code 12 with the same vtune to five digits.
 The looser reltol was not taken, because the search decides on overdrives of a few mV (one decision at 1.8 mV in the trim record at tt), and one run at one corner does not show that it keeps them.
 
+Trim run time, extracted core
+-----------------------------
+
+The search deck of bench ``trim`` at tt on nominal devices, taken from the run folder of `signoff sim signoff/croleap.toml trim --corner tt --samples 0` and run again by ngspice with `rusage all` after the transient, one thread each.
+Each row adds one change to the row above it.
+Runs that shared the machine are noted, so the load time per iteration compares the rows better than the wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Search deck
+     - MOSFETs in the core / DAC
+     - Equations
+     - Accepted / rejected points
+     - Iterations
+     - Load / factor / solve (s)
+     - Load per iteration (ms)
+     - Transient (s)
+     - Code
+   * - previous landing, Sparse 1.3 (three runs sharing)
+     - 1,066 / 457
+     - 8,743
+     - 11,679 / 2,642
+     - 44,368
+     - 258.7 / 77.0 / 30.6
+     - 5.83
+     - 399.4
+     - 13
+   * - KLU (three runs sharing)
+     - 1,066 / 457
+     - 8,743
+     - 11,694 / 2,693
+     - 44,617
+     - 209.5 / 29.2 / 7.5
+     - 4.69
+     - 285.2
+     - 13
+   * - DAC branches as one instance each (four runs sharing)
+     - 1,066 / 167
+     - 7,293
+     - 11,706 / 2,691
+     - 44,725
+     - 163.8 / 25.2 / 6.4
+     - 3.66
+     - 225.8
+     - 13
+   * - 10 um fingers in the cells' NMOS and the banks' PMOS (alone)
+     - 730 / 167
+     - 5,613
+     - 11,685 / 2,686
+     - 44,600
+     - 110.6 / 17.4 / 4.5
+     - 2.48
+     - 153.9
+     - 13
+   * - trtol 7 and a 20 ns step limit (four runs sharing)
+     - 730 / 167
+     - 5,613
+     - 5,056 / 1,319
+     - 25,231
+     - 63.7 / 10.3 / 2.7
+     - 2.52
+     - 86.5
+     - 13
+
+Three quarters of the time went into loading the devices, and most of that into the MOSFETs, each of which brings three internal body nodes with the kit's body-resistor model.
+The drawn core held each device as 5 um fingers (each input device of 80 um as 16), and the DAC held its 346 current units as separate instances.
+
+Each change and what it moved:
+
+- KLU factors and solves about three times faster than Sparse 1.3. The codes and vtune were the same to five digits. It is set only in transients, because it breaks .noise.
+- Each DAC branch of N units is now one kit instance with m = N and mult = N. On nominal devices every current is the same as with N instances, and the code and vtune were the same to five digits. Under mismatch the copies share one draw whose spread mult scales to that of the mean of N units, so the fixed-seed samples draw differently from the previous landing.
+- The cells' input pairs and cascodes and the banks' PMOS switches are drawn as 10 um fingers (layout/croleap_core.py), which cut the core from 1,066 to 730 MOSFETs. The interdigitated halves of the input pair keep their order. The core's area went from 161,392 to 167,264 um2, under its goal of 170,000 um2 (`signoff run signoff/croleap_core.toml`: DRC, LVS, extraction, its row and its fault passed). The drawn devices now bin differently, which is taken up in the table below.
+- ngspice lowers trtol from 7 to 1 wherever an XSPICE device stands, and the logic's bridges are such devices. The search now keeps trtol = 7 and a 20 ns step limit instead of 5 ns. Against trtol = 1 and 5 ns on the same netlist, each of the five decisions' overdrives (plates against their threshold taps at the comparator's clock edge, now printed by every search) moved by 27 uV at most at tt, slow and fast, and the codes were the same. reltol stays at 1e-4.
+
+Decision overdrives in mV, extracted core, nominal devices, each corner at its own temperature (`signoff sim signoff/croleap.toml trim --corner C --samples 0`):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Search
+     - Overdrives 1 to 5
+     - Code
+   * - tt
+     - trtol 1, 5 ns
+     - +16.719, -33.530, -6.671, +5.431, -0.519
+     - 13
+   * - tt
+     - trtol 7, 20 ns
+     - +16.709, -33.539, -6.681, +5.413, -0.524
+     - 13
+   * - slow
+     - trtol 1, 5 ns
+     - +1.352, -48.302, -20.517, -7.812, -1.758
+     - 15
+   * - slow
+     - trtol 7, 20 ns
+     - +1.329, -48.306, -20.525, -7.798, -1.785
+     - 15
+   * - fast
+     - trtol 1, 5 ns
+     - +14.402, -29.972, -6.271, +4.391, -0.853
+     - 13
+   * - fast
+     - trtol 7, 20 ns
+     - +14.394, -29.978, -6.278, +4.384, -0.859
+     - 13
+
+The whole trim bench, nominal devices (wall time of `signoff sim`, with the number of simulations that shared the machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Corner
+     - Previous landing: code, fc_high (kHz), time
+     - This landing: code, fc_high (kHz), time
+   * - extracted
+     - tt
+     - 13, 1005.3, 410 s (up to three sharing)
+     - 13, 1002.8, 126 s (six sharing)
+   * - extracted
+     - slow
+     - 15, 1027.7, 562 s (eight sharing)
+     - 15, 1027.0, 123 s (six sharing)
+   * - extracted
+     - fast
+     - 12, 985.2, 515 s (eight sharing)
+     - 13, 1002.7, 124 s (six sharing)
+   * - schematic
+     - tt
+     - 8, 951.5, 220 s (eight sharing)
+     - 8, 951.5, 65 s (eight sharing)
+   * - schematic
+     - slow
+     - 9, 950.1, 225 s (eight sharing)
+     - 9, 950.1, 79 s (eight sharing)
+   * - schematic
+     - fast
+     - 7, 947.6, 192 s (eight sharing)
+     - 7, 947.6, 78 s (eight sharing)
+
+On the schematic the codes and cutoffs are the same as before, as they must be, since only the DAC's instances and the simulator settings changed there.
+On the extracted core the wider fingers moved the ramp against the comparator's threshold.
+At the same code the overdrives moved by -0.89 to +0.21 mV at tt, -0.77 to +0.62 mV at slow and -1.27 to -0.59 mV at fast, against about 400 mV of ramp, so the replica's trip moved by about 0.2% at most.
+At fast the last decision of the previous layout was at -0.03 mV, the comparator's own edge, and it now falls the other way (code 13 instead of 12), which moves fc_high by one step.
+The filter moved by -0.25% at tt with the code held (1005.3 to 1002.8 kHz at code 13), and the untrimmed cutoff at code 16 by -0.14% at tt and -0.41% at fast.
+The corner medians of the 48 sampled trim runs are compared with the previous landing's in section Trim at the corners after the run-time changes.
+
 Records from the model
 ----------------------
 
