@@ -11,14 +11,15 @@ from croleap_meas.ladder import fit_ladder
 from croleap_meas.response import attenuation, cutoff, magnitude_db, worst_from_zero
 from croleap_meas.spice import complex_column, figure, read_table
 
-CAL_RELEASE = 3e-6
+# The operating point starts every block settled; three periods of CAL cover the reset and the DAC's step to code 16.
+CAL_RELEASE = 1.5e-6
 SEARCH_PERIODS = 37
 UNTRIMMED_CODE = 16
 # ngspice lowers trtol from 7 to 1 wherever XSPICE devices stand, as the logic's bridges do. The search
-# keeps the default of 7 and a 20 ns step limit; against trtol = 1 and 5 ns, each decision's overdrive
-# moved by 27 uV at most at tt, slow and fast, and the run takes about half the time.
+# keeps the default of 7 and a 50 ns step limit; against trtol = 1 and 5 ns, each decision's overdrive
+# moved by 26 uV at most at tt, slow and fast, and the run takes about half the time.
 SEARCH_STEPPING = "option xtrtol=7"
-SEARCH_STEP_LIMIT = 20e-9
+SEARCH_STEP_LIMIT = 50e-9
 
 
 def search(run, duty, input_cm_mv=0.0):

@@ -334,6 +334,7 @@ Response
    :alt: Gain and group delay of both ranges after trim at tt
 
 Gain and group delay of both ranges after the trim at tt, from the Verilog-A model with its parameters from the tt block runs (model).
+The picture was made on the previous landing's core (5 um fingers, node arrays one unit a half smaller) and was not made again.
 Written to doc/response.png by doc/plot_response.py (`make model-plots`).
 
 Trim procedure
@@ -410,7 +411,7 @@ When to trim
 ~~~~~~~~~~~~
 
 - After every power-up, with CAL held high until VDD, VREF and IREF have settled.
-- After a change of temperature. With the code held, the cutoff falls by about 0.3% a degree below 27 C and 0.24% a degree above it, in both ranges (model, `make model-drift` at tt with the code 12 found at 27 C, run log, section Records from the model). A trim that ends 2% inside the window therefore holds ±5% for about 7 C either way, so the trim must be run again after any larger change of temperature.
+- After a change of temperature. With the code held, the cutoff falls by about 0.3% a degree below 27 C and 0.24% a degree above it, in both ranges (model, `make model-drift` at tt with the code 12 found at 27 C, run log, section Records from the model; made on an earlier core and not made again). A trim that ends 2% inside the window therefore holds ±5% for about 7 C either way, so the trim must be run again after any larger change of temperature.
 - After a change of supply. At a held code the unit Gm, and with it the cutoff, rises by 3.1 to 3.3% from 1.62 V to 1.98 V at tt (bench gm_code, schematic, run log, section Supply and corner terms, continuous).
 
 A change of RANGE needs no trim, because the replica never sees the banks.

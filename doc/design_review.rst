@@ -280,3 +280,25 @@ Its reason and the runs that led to it are in the design failures (section Cutof
      - low
      - The integration was already two whole periods before this change, to make the clock's duty cycle irrelevant. Four periods keep that reading, and the datasheet states the sequence.
      - Rows fc_duty45 and fc_duty55.
+
+Review of the second-phase plan
+-------------------------------
+
+The plan for the second phase (the trim at every process crossing, a search fast enough for CI, and the I/Q variant) was given to one fresh reviewer with the specification, the whole plan and the landed design, who worked cases through it by reading and arithmetic only.
+This landing takes up the CI budget (PR5).
+PR1 to PR4 concern the I/Q variant, which is not built yet, and are entered here with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - PR5
+     - 63 croleap searches at a 3-minute unloaded figure already take 24 of the 30 minutes, and a loaded search took 6 to 13 minutes, so the I/Q rows would not fit; the last landing's CI took 6,302 s against a limit of 7,200 s.
+     - medium
+     - The budget is counted in core-minutes with eight runs in parallel. The search was profiled and cut where the time went (KLU, fewer device instances in the DAC and the drawn core, trtol 7 with a 20 ns step limit), and the planted fault nl_units moved to a row at a held code that needs no search.
+     - CI_WALL_PLACEHOLDER

@@ -242,3 +242,13 @@ One trim run on the extracted core took about 13 minutes with eight in parallel,
 Three quarters of a search went into loading devices: the drawn core held 1,066 MOSFETs as 5 um fingers, the DAC 346 current units as separate instances, and ngspice had lowered trtol to 1 because of the logic's XSPICE bridges.
 The transients now use KLU, the DAC's branches are one kit instance each with m and mult, the cells' NMOS and the banks' PMOS are drawn as 10 um fingers, and the search runs at trtol 7 with a 20 ns step limit.
 The codes and decision overdrives that show each change are in the run log (section Trim run time, extracted core).
+
+Cutoff over the window on the new draws
+---------------------------------------
+
+The first CI run with the faster search put one of the 48 trim runs over both windows: slow, -20 C, sample 8 at 1050.3 kHz and 526.6 kHz, with the rest from 974.8 kHz.
+The DAC's branches and the core's fingers are now fewer instances, so the fixed seeds draw a new set of samples, and sample 8 sits high at every corner.
+With the corner term still in the trim (slow, -20 C about 2.5% above tt) and up to one DAC step of quantisation, the runs spread over 7.5% of a 10% window, and the previous centring left 2.6% below and none above.
+Each node array gained one unit a half in main and bank (N1 43 and 59, NL 115 and 125, N3 49 and 59), which lowers both trimmed cutoffs by about 1% with the ladder's ratios nearly kept (tt, nominal devices: 1002.8 to 992.5 kHz at the same code 13).
+C_rep keeps its equal halves, and the search is not touched, since the codes depend only on the replica.
+The added units draw anew again, so the margins of the CI run that followed are those of yet another set of samples (run log, section Trim at the corners after the run-time changes).

@@ -129,6 +129,8 @@ An input common mode outside VREF ± 10 mV moves the DC gain (about 0.3 dB at ±
 
 `make layout` draws the core into build/layout/croleap_core.gds.
 
+`make bench-times CONFIG=croleap` lists the ngspice wall time of every command-bench run of the last `signoff run signoff/croleap.toml`, from the `*_seconds` figures each run prints. `make test` prints it after each configuration.
+
 `make test` builds everything from source, runs the Python tests and then `signoff run` on every configuration in signoff/. This is the test command that CI runs (.ci/run).
 
 `make logic-bench` runs the closed-loop logic bench in Verilator and the reset test in Icarus outside signoff.
