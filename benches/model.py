@@ -56,7 +56,7 @@ def echo_complex(name, vector, index):
 def drawn_fixtures(run):
     """Gm of one cell and the bank switches as drawn in the extracted core; None on a schematic core.
 
-    The kit bins a wide device by its width, so the drawn cell's 5 um fingers give a Gm a few tenths of a
+    The kit bins a wide device by its width, so the drawn cell's fingers give a Gm a few tenths of a
     percent from the schematic's, and the drawn switches share their diffusions. The cell's outputs are
     held at 0.9 V by ideal sources, because its DC current through the VREF pin's 1 kOhm would pull VREF
     down. The banks are carved without their wiring, which the netlist reader counts.

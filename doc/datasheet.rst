@@ -140,49 +140,49 @@ The run's spec/values.csv labels every figure schematic, because a configuration
    * - fc_high
      - -3 dB cutoff, high range, after trim
      - 950 to 1050 kHz
-     - 982.0
-     - 1003.8 (median at tt)
-     - 1043.3
+     - 965.4
+     - 982.7 (median at tt)
+     - 1039.3
      - extracted
      - CI of this landing, met on 48 of 48 runs
    * - fc_low
      - -3 dB cutoff, low range, after trim
      - 475 to 525 kHz
-     - 493.7
-     - 504.7 (median at tt)
-     - 523.0
+     - 485.3
+     - 494.8 (median at tt)
+     - 521.0
      - extracted
      - CI of this landing, met on 48 of 48 runs
    * - dc_gain
      - DC differential gain, the range further from 0 dB
      - -1 to +1 dB
-     - -0.156
-     - -0.049 (median at tt)
-     - +0.115
+     - -0.212
+     - -0.080 (median at tt)
+     - +0.059
      - extracted
      - CI of this landing, met
    * - atten_3fc
      - attenuation at 3 fc, high range
      - at least 26 dB
-     - 28.39
-     - 28.62 (median at tt)
-     - 29.00
+     - 28.51
+     - 28.69 (median at tt)
+     - 28.93
      - extracted
      - CI of this landing, met
    * - hd3
      - 200 mVpp at 100 kHz, the worse range
      - at most -40 dBc
-     - -57.8
-     - -51.3
-     - -49.5
+     - -54.96
+     - -50.13
+     - -49.77
      - extracted
      - CI of this landing, met, stretch (-46 dBc) met too
    * - noise
      - input-referred, 10 kHz to 1 MHz, high range, estimate from .noise at the held code
      - at most 200 uVrms
-     - 102.9
-     - 121.2
-     - 141.5
+     - 108.4
+     - 126.1
+     - 141.4
      - extracted
      - CI of this landing, met, stretch (140 uVrms) missed
    * - idd
@@ -196,9 +196,9 @@ The run's spec/values.csv labels every figure schematic, because a configuration
    * - function_tt, function
      - whole circuit from power-up through the trim logic, gain at 1 MHz against 100 kHz, high range
      - -3.73 to -2.42 dB
-     - -3.456
-     - -3.388
-     - -3.388
+     - -3.610
+     - -3.539
+     - -3.539
      - schematic
      - CI of this landing, met
    * - startup
@@ -246,13 +246,13 @@ The run's spec/values.csv labels every figure schematic, because a configuration
      - at most 200 Ohm
      - 36.9
      - 90.9
-     - 182.3
+     - 182.4
      - schematic
      - CI of this landing, met
    * - dc_gain_cm_high, dc_gain_cm_low
      - DC gain with the input common mode at VREF + 10 mV and VREF - 10 mV, tt
      - -1 to +1 dB
-     - -0.407
+     - -0.424
      - –
      - +0.285
      - extracted
@@ -260,25 +260,25 @@ The run's spec/values.csv labels every figure schematic, because a configuration
    * - fc_duty45, fc_duty55
      - fc_high after a trim at 45% and 55% CLK duty, tt, two samples
      - 950 to 1050 kHz
-     - 987.7
-     - 994.3
-     - 1000.8
+     - 980.2
+     - 983.8
+     - 987.5
      - extracted
      - CI of this landing, met
    * - model_fc
      - cutoff of the Verilog-A model against the transistors, same corner and code, high range
      - at most 3%
-     - 0.38
-     - 0.38
-     - 0.45
+     - 0.37
+     - 0.43
+     - 0.44
      - model against extracted
      - CI of this landing, met
    * - model_cl_c1
-     - CL/C1 of the node capacitances that the model reads, high range
+     - CL/C1 of the node capacitances that the model reads, high range, code 16
      - 1.89 to 2.05
-     - 1.943
-     - 1.965
-     - 1.985
+     - 1.932
+     - 1.954
+     - 1.972
      - extracted
      - CI of this landing, met
    * - logic_bench
@@ -316,14 +316,14 @@ The run's spec/values.csv labels every figure schematic, because a configuration
 
 Every locked row except the stretch goal noise_stretch is met in the CI run of this landing.
 
-- noise_stretch misses at fast by 1.5 uVrms. It is a stretch goal and gates nothing.
-- Outside CI, on the extracted core (run log, section Crossings on the fixed-seed samples), the crossing ss, 1.62 V, -20 C with res and cap low misses fc_high on 6 of 8 samples (up to 1070.6 kHz) and fc_low on 7 (up to 542.1 kHz). The crossing ff, 1.62 V, 85 C with res and cap low misses fc_low on one sample (526.3 kHz). signoff/pending lists both.
+- noise_stretch misses at fast by 1.4 uVrms. It is a stretch goal and gates nothing.
+- Outside CI, on the previous landing's extracted core (run log, section Crossings on the fixed-seed samples), the crossing ss, 1.62 V, -20 C with res and cap low misses fc_high on 6 of 8 samples (up to 1070.6 kHz) and fc_low on 7 (up to 542.1 kHz). The crossing ff, 1.62 V, 85 C with res and cap low misses fc_low on one sample (526.3 kHz). signoff/pending lists both.
 
-All 48 trim runs lie inside both windows, but the corner term is still there: the medians of the corners run from 994.1 kHz (fast, -20 C) to 1027.8 kHz (slow, -20 C) on the extracted core, so slow, -20 C keeps 0.6% to the top of the window (sample 5, 1043.3 kHz).
-A random term of about 0.55% (sigma) follows each sample through every corner, down from 1.6% with the two-period integration (run log, section Replica offset and the chop).
+All 48 trim runs lie inside both windows, but the corner term is still there: the medians of the corners run from 980.0 kHz (fast, -20 C) to 1009.3 kHz (slow, -20 C) on the extracted core. The runs keep 1.0% to the top of the fc_high window (slow, -20 C, sample 8, 1039.3 kHz) and 1.6% to its bottom (fast, -20 C, sample 3, 965.4 kHz), after the node arrays were re-centred by about -1% for the samples that this landing's DAC and layout drew anew (design failures, section Cutoff over the window on the new draws).
+A random term of about 0.83% (sigma) follows each sample through every corner on these draws, against 0.55% on the previous landing's and 1.6% with the two-period integration (run log, sections Trim at the corners after the run-time changes and Replica offset and the chop).
 The corner term has a supply part, in which the Gm at which the replica trips falls 1.8 to 2.8% from 1.62 to 1.98 V (bench replica_trip, schematic), and a part of the replica against the filter's nodes: the replica follows its own MIM array within 1.5%, while the filter's nodes, of which about 15% is wiring and device capacitance, move less than the MIM.
 Neither part is mended (design failures, section Cutoff high at slow, -20 C), and signoff/pending lists both.
-At fast, -20 C two of the eight searches end at code 0 (code_at_rail = 1), at 1007.7 and 1000.0 kHz.
+At fast, -20 C two of the eight searches end at code 0 (code_at_rail = 1), at 972.0 and 994.6 kHz.
 
 The logic bench and the reset test ran in the CI run of this landing (bench logic): no failure in 29,039 checks of the closed-loop bench and no unknown output in 491 checks of the reset test.
 
@@ -458,7 +458,7 @@ Layout
 The core drawn by layout/croleap_core.py (written by doc/plot_layout.py, `make layout-plot`).
 
 
-Its area is 161,390 um2 (about 483 by 335 um) in the CI run of this landing.
+Its area is 167,264 um2 (about 482 by 347 um) in the CI run of this landing.
 
 .. image:: trim_logic_layout.png
    :alt: Routed trim logic

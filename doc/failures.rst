@@ -240,7 +240,8 @@ Trim search too slow for CI
 
 One trim run on the extracted core took about 13 minutes with eight in parallel, and the 63 searches of a CI run put it at 6,302 to 8,169 s against an aim of 1,800 s.
 Three quarters of a search went into loading devices: the drawn core held 1,066 MOSFETs as 5 um fingers, the DAC 346 current units as separate instances, and ngspice had lowered trtol to 1 because of the logic's XSPICE bridges.
-The transients now use KLU, the DAC's branches are one kit instance each with m and mult, the cells' NMOS and the banks' PMOS are drawn as 10 um fingers, and the search runs at trtol 7 with a 20 ns step limit.
+The transients now use KLU, the DAC's branches are one kit instance each with m and mult, the cells' NMOS and the banks' PMOS are drawn as 10 um fingers, and the search runs at trtol 7 with a 50 ns step limit and releases CAL after three periods.
+A trim run now takes 138 to 178 s with eight in parallel, and .ci/run 1,703 s, so the aim of 2 minutes a trim run is not met yet.
 The codes and decision overdrives that show each change are in the run log (section Trim run time, extracted core).
 
 Cutoff over the window on the new draws
@@ -251,4 +252,4 @@ The DAC's branches and the core's fingers are now fewer instances, so the fixed 
 With the corner term still in the trim (slow, -20 C about 2.5% above tt) and up to one DAC step of quantisation, the runs spread over 7.5% of a 10% window, and the previous centring left 2.6% below and none above.
 Each node array gained one unit a half in main and bank (N1 43 and 59, NL 115 and 125, N3 49 and 59), which lowers both trimmed cutoffs by about 1% with the ladder's ratios nearly kept (tt, nominal devices: 1002.8 to 992.5 kHz at the same code 13).
 C_rep keeps its equal halves, and the search is not touched, since the codes depend only on the replica.
-The added units draw anew again, so the margins of the CI run that followed are those of yet another set of samples (run log, section Trim at the corners after the run-time changes).
+The added units left the draws as they were: the next CI run found the same code in every run, and all 48 runs lie inside both windows, fc_high from 965.4 to 1039.3 kHz (run log, section Trim at the corners after the run-time changes).

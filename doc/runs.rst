@@ -383,6 +383,9 @@ Runs that shared the machine are noted, so the load time per iteration compares 
      - 86.5
      - 13
 
+The AC runs of a trim run (the trimmed and the untrimmed deck, each an operating point and two sweeps of 121 points) took 17.9 and 20.6 s on the previous landing's core at tt with eight runs sharing, and 7.6 s each on this landing's core alone.
+Of one such deck's 11.9 s alone, 3.9 s go into reading the netlist and 4 s into the first operating point. KLU did not shorten it (12.3 s, the same response to 4 uV), so the AC decks keep Sparse 1.3.
+
 Three quarters of the time went into loading the devices, and most of that into the MOSFETs, each of which brings three internal body nodes with the kit's body-resistor model.
 The drawn core held each device as 5 um fingers (each input device of 80 um as 16), and the DAC held its 346 current units as separate instances.
 
@@ -392,8 +395,13 @@ Each change and what it moved:
 - Each DAC branch of N units is now one kit instance with m = N and mult = N. On nominal devices every current is the same as with N instances, and the code and vtune were the same to five digits. Under mismatch the copies share one draw whose spread mult scales to that of the mean of N units, so the fixed-seed samples draw differently from the previous landing.
 - The cells' input pairs and cascodes and the banks' PMOS switches are drawn as 10 um fingers (layout/croleap_core.py), which cut the core from 1,066 to 730 MOSFETs. The interdigitated halves of the input pair keep their order. The core's area went from 161,392 to 167,264 um2, under its goal of 170,000 um2 (`signoff run signoff/croleap_core.toml`: DRC, LVS, extraction, its row and its fault passed). The drawn devices now bin differently, which is taken up in the table below.
 - ngspice lowers trtol from 7 to 1 wherever an XSPICE device stands, and the logic's bridges are such devices. The search now keeps trtol = 7 and a 20 ns step limit instead of 5 ns. Against trtol = 1 and 5 ns on the same netlist, each of the five decisions' overdrives (plates against their threshold taps at the comparator's clock edge, now printed by every search) moved by 27 uV at most at tt, slow and fast, and the codes were the same. reltol stays at 1e-4.
+- After the first CI run, the step limit went to 50 ns and CAL is released after three periods (1.5 us) instead of six, because the operating point already starts every block settled. On the tt search deck this took the accepted points from 5,056 to 4,408 and the iterations from 25,231 to 23,095 (runs sharing the machine, so the wall times are not compared). Against trtol = 1 and 5 ns the overdrives moved by 13 uV at most at tt, 26 uV at slow and 8 uV at fast, with the same codes, and on the schematic the codes stayed 8, 9 and 7.
+- A smoother clock (a tanh edge in place of the 1 ns ramps) saved another fifth of the time, but it moved the overdrives by up to 1 mV at tt. The clock's waveform itself changed there and the cause was not traced, so it was not taken.
+
+Each clock edge still costs about 30 time points, because ngspice restarts from a short step after each corner of the source's ramp and doubles it from there; the 20 ns or 50 ns steps between edges are the rest.
 
 Decision overdrives in mV, extracted core, nominal devices, each corner at its own temperature (`signoff sim signoff/croleap.toml trim --corner C --samples 0`):
+The node arrays' added units (section Trim at the corners after the run-time changes) change no decision, since the search sees only the replica, and the last three rows were taken with them.
 
 .. list-table::
    :header-rows: 1
@@ -426,6 +434,18 @@ Decision overdrives in mV, extracted core, nominal devices, each corner at its o
      - trtol 7, 20 ns
      - +14.394, -29.978, -6.278, +4.384, -0.859
      - 13
+   * - tt
+     - trtol 7, 50 ns, CAL at 1.5 us
+     - +16.708, -33.542, -6.684, +5.418, -0.517
+     - 13
+   * - slow
+     - trtol 7, 50 ns, CAL at 1.5 us
+     - +1.330, -48.322, -20.538, -7.838, -1.783
+     - 15
+   * - fast
+     - trtol 7, 50 ns, CAL at 1.5 us
+     - +14.394, -29.979, -6.279, +4.384, -0.861
+     - 13
 
 The whole trim bench, nominal devices (wall time of `signoff sim`, with the number of simulations that shared the machine):
 
@@ -435,7 +455,7 @@ The whole trim bench, nominal devices (wall time of `signoff sim`, with the numb
    * - Netlist
      - Corner
      - Previous landing: code, fc_high (kHz), time
-     - This landing: code, fc_high (kHz), time
+     - After the run-time changes, before the node arrays gained their units: code, fc_high (kHz), time
    * - extracted
      - tt
      - 13, 1005.3, 410 s (up to three sharing)
@@ -461,12 +481,79 @@ The whole trim bench, nominal devices (wall time of `signoff sim`, with the numb
      - 7, 947.6, 192 s (eight sharing)
      - 7, 947.6, 78 s (eight sharing)
 
+With the node arrays' added units and the 50 ns step, the same runs gave codes 13, 15 and 13 and fc_high of 992.5, 1016.9 and 992.6 kHz at tt, slow and fast (extracted), and codes 8, 9 and 7 on the schematic, where fc_high is 942.2, 940.5 and 937.7 kHz, about 5% below the extracted core, because the schematic of the drawn cells carries none of their wiring.
 On the schematic the codes and cutoffs are the same as before, as they must be, since only the DAC's instances and the simulator settings changed there.
 On the extracted core the wider fingers moved the ramp against the comparator's threshold.
-At the same code the overdrives moved by -0.89 to +0.21 mV at tt, -0.77 to +0.62 mV at slow and -1.27 to -0.59 mV at fast, against about 400 mV of ramp, so the replica's trip moved by about 0.2% at most.
+At the same code the overdrives moved by -0.89 to +0.21 mV at tt, -0.77 to +0.62 mV at slow and -1.27 to -0.59 mV at fast, against about 400 mV of ramp, so the replica's trip moved by 0.3% at most.
 At fast the last decision of the previous layout was at -0.03 mV, the comparator's own edge, and it now falls the other way (code 13 instead of 12), which moves fc_high by one step.
 The filter moved by -0.25% at tt with the code held (1005.3 to 1002.8 kHz at code 13), and the untrimmed cutoff at code 16 by -0.14% at tt and -0.41% at fast.
 The corner medians of the 48 sampled trim runs are compared with the previous landing's in section Trim at the corners after the run-time changes.
+
+In CI, with eight runs in parallel (`make bench-times CONFIG=croleap` after `signoff run signoff/croleap.toml`), a trim run took 138 s on average in the first CI run of this landing (commit 8d01280, 20 ns step limit) and 178 s in the last (commit df3d41f, 50 ns step limit, 210 s at most), against about 13 minutes on the previous landing.
+The second figure is higher although its search takes fewer points, because the machine ran slower during that run (it shared the machine only with three ngspice runs of about 12 s and two layout scripts); both are over the aim of 2 minutes.
+The last run's .ci/run printed 1,703 s of wall time, of which 1,646 s were the rows and faults of croleap.toml.
+
+Trim at the corners after the run-time changes
+----------------------------------------------
+
+The 48 trim runs of the CI runs of this landing, extracted core, bench ``trim`` of `signoff run signoff/croleap.toml`.
+The first run had the DAC and finger changes and the node arrays of the previous landing; the last one (on commit df3d41f) had the node arrays one unit a half larger and the 50 ns step limit.
+Both drew the same samples and found the same code in every run, since neither the node arrays nor the step limit reach the search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes
+     - Previous landing's median (kHz)
+     - First run: median, range (kHz)
+     - Last run: median, range (kHz)
+     - Last run: fc_low range (kHz)
+   * - tt, -20 C
+     - 5 to 9
+     - 1005.7
+     - 996.1, 975.1 to 1007.3
+     - 985.6, 965.5 to 997.6
+     - 486.1 to 502.4
+   * - tt, 85 C
+     - 17 to 20
+     - 998.8
+     - 991.0, 975.5 to 1000.1
+     - 980.7, 965.8 to 989.4
+     - 485.3 to 497.3
+   * - slow, -20 C
+     - 12 to 16
+     - 1027.8
+     - 1019.1, 1009.1 to 1050.3
+     - 1009.3, 999.6 to 1039.3
+     - 501.4 to 521.0
+   * - slow, 85 C
+     - 25 to 28
+     - 1015.0
+     - 1010.9, 1000.9 to 1021.8
+     - 1001.3, 990.2 to 1011.8
+     - 495.2 to 506.1
+   * - fast, -20 C
+     - 0 to 3
+     - 994.1
+     - 990.1, 974.8 to 1012.9
+     - 980.0, 965.4 to 1003.6
+     - 488.2 to 507.3
+   * - fast, 85 C
+     - 11 to 14
+     - 1003.8
+     - 995.0, 978.7 to 1004.6
+     - 984.7, 969.1 to 994.7
+     - 488.9 to 502.0
+
+In the first run slow, -20 C, sample 8 missed both windows (1050.3 and 526.6 kHz), so that run failed (design failures, section Cutoff over the window on the new draws).
+In the last run all 48 runs lie inside both windows, 1.0% below the top of the fc_high window and 1.6% above its bottom.
+The corner medians lie 1.35 to 2.0% below the previous landing's: about 1% is the node arrays' re-centring, and the rest is the new draws and the fingers (-0.25% at tt with the code held, section Trim run time, extracted core).
+They run from 980.0 kHz (fast, -20 C) to 1009.3 kHz (slow, -20 C), so the corner term of about 2.5% between tt and slow, -20 C is unchanged.
+At fast, -20 C samples 4 and 5 end at code 0 (code_at_rail = 1), at 972.0 and 994.6 kHz, as in the first run.
+
+Each sample's deviation from the median of its corner and temperature, averaged over the runs that did not end at code 0, is +0.08%, +0.64%, -0.06%, -0.36%, -0.54%, -1.22%, -0.17% and +1.58% for samples 1 to 8, about 0.83% sigma, against 0.55% on the previous landing's draws.
+Eight samples give that sigma to about 25%, so the two figures do not differ by more than their uncertainty.
 
 Records from the model
 ----------------------
@@ -527,3 +614,5 @@ Runs not made
 - At the three locked corners the fixed-seed samples of the trim were run only in CI, apart from the first cut of the four-period integration at slow, -20 C (section Replica offset and the chop).
 - Make target `review-runs` was not rerun after the last change to the DAC unit, nor after the change to the four-period integration. Of its runs, only ``replica_trip`` was run again, at tt, slow and fast and at both supply ends (section Replica offset and the chop).
 - The crossing ff, 1.98 V, -20 C with the passives high was not run with the four-period integration.
+- None of the crossings was run on the core of this landing (10 um fingers, node arrays one unit a half larger, DAC branches as single instances). Their tables above come from the previous landing's core.
+- `make model-records` was not run again on the core of this landing, so the model's records above (cutoff against code, group delay, drift) are the previous landing's.

@@ -42,45 +42,47 @@ The range gives the least and greatest value over the runs of the row.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
-| fc_high, -3 dB cutoff, high range | 950 to 1050 kHz | 982.0 to 1043.3 kHz | slow, -20 C, sample 5 | met on 48 of 48 runs (extracted) |
-| fc_low, -3 dB cutoff, low range | 475 to 525 kHz | 493.7 to 523.0 kHz | slow, -20 C, sample 5 | met on 48 of 48 runs (extracted) |
-| dc_gain, DC differential gain | -1 to +1 dB | -0.156 to +0.115 dB | fast, -20 C, sample 5 | met (extracted) |
-| atten_3fc, attenuation at 3 fc | at least 26 dB | 28.39 to 29.00 dB | slow, -20 C, sample 5 | met (extracted) |
-| hd3, 200 mVpp at 100 kHz, worse range | at most -40 dBc | -57.8 to -49.5 dBc | fast | met (extracted) |
-| hd3_stretch | at most -46 dBc | -49.5 dBc | fast | met (extracted, gates nothing) |
-| noise, input-referred, 10 kHz to 1 MHz | at most 200 uVrms | 102.9 to 141.5 uVrms | fast | met (extracted, estimate from .noise) |
-| noise_stretch | at most 140 uVrms | 141.5 uVrms | fast | missed (extracted, stretch, gates nothing) |
+| fc_high, -3 dB cutoff, high range | 950 to 1050 kHz | 965.4 to 1039.3 kHz | slow, -20 C, sample 8 | met on 48 of 48 runs (extracted) |
+| fc_low, -3 dB cutoff, low range | 475 to 525 kHz | 485.3 to 521.0 kHz | slow, -20 C, sample 8 | met on 48 of 48 runs (extracted) |
+| dc_gain, DC differential gain | -1 to +1 dB | -0.212 to +0.059 dB | fast, -20 C, sample 7 | met (extracted) |
+| atten_3fc, attenuation at 3 fc | at least 26 dB | 28.51 to 28.93 dB | slow, 85 C, sample 4 | met (extracted) |
+| hd3, 200 mVpp at 100 kHz, worse range | at most -40 dBc | -54.96 to -49.77 dBc | fast | met (extracted) |
+| hd3_stretch | at most -46 dBc | -49.77 dBc | fast | met (extracted, gates nothing) |
+| noise, input-referred, 10 kHz to 1 MHz | at most 200 uVrms | 108.4 to 141.4 uVrms | fast | met (extracted, estimate from .noise) |
+| noise_stretch | at most 140 uVrms | 141.4 uVrms | fast | missed (extracted, stretch, gates nothing) |
 | idd, supply current at tt | at most 1.4 mA | 0.669 mA | tt | met (schematic, from a transient) |
-| function_tt, gain at 1 MHz against 100 kHz | -3.73 to -2.42 dB | -3.388 dB | tt | met (schematic) |
-| function, the same at every corner | -3.73 to -2.42 dB | -3.456 to -3.388 dB | slow | met (schematic) |
+| function_tt, gain at 1 MHz against 100 kHz | -3.73 to -2.42 dB | -3.539 dB | tt | met (schematic) |
+| function, the same at every corner | -3.73 to -2.42 dB | -3.610 to -3.539 dB | slow | met (schematic) |
 | cmfb_pm, common-mode loop on N1 | at least 45 degrees | 76.21 to 79.98 degrees | fast | met (schematic) |
 | startup, common-mode error 5 us after the ramp | 0 to 50 mV | 1.54 to 1.61 mV | fast | met (schematic) |
 | cmfb_pm_nl, cmfb_pm_n3 (project rows) | at least 45 degrees | 61.7 to 69.6 degrees | fast, -20 C | met (schematic) |
 | cmfb_pm_replica_integrate, cmfb_pm_replica_short (project rows) | at least 45 degrees | 49.2 to 61.0 degrees | fast, -20 C | met (schematic) |
 | bias_follower_pm (project row) | at least 45 degrees | 64.7 to 71.3 degrees | fast, -20 C | met (schematic) |
-| bank_switch (project row) | at most 200 Ohm | 36.9 to 182.3 Ohm | slow, -20 C | met (schematic) |
-| dc_gain_cm_high / dc_gain_cm_low, input at VREF ± 10 mV (project rows) | -1 to +1 dB | -0.407 / +0.285 dB | tt | met (extracted) |
-| fc_duty45 / fc_duty55, trim at 45% and 55% duty (project rows) | 950 to 1050 kHz | 987.7 to 1000.8 kHz, the same code at both duty cycles | tt, 2 samples | met (extracted) |
-| model_fc, model against transistors, high range | 0 to 3% | 0.38 to 0.45% | fast | met (model against extracted) |
-| model_cl_c1, CL/C1 that the model reads (project row) | 1.89 to 2.05 | 1.943 to 1.985 | fast | met (extracted) |
+| bank_switch (project row) | at most 200 Ohm | 36.9 to 182.4 Ohm | slow, -20 C | met (schematic) |
+| dc_gain_cm_high / dc_gain_cm_low, input at VREF ± 10 mV (project rows) | -1 to +1 dB | -0.424 / +0.285 dB | tt | met (extracted) |
+| fc_duty45 / fc_duty55, trim at 45% and 55% duty (project rows) | 950 to 1050 kHz | 980.2 to 987.5 kHz, the same code at both duty cycles | tt, 2 samples | met (extracted) |
+| model_fc, model against transistors, high range | 0 to 3% | 0.37 to 0.44% | fast | met (model against extracted) |
+| model_cl_c1, CL/C1 that the model reads, code 16 (project row) | 1.89 to 2.05 | 1.932 to 1.972 | fast | met (extracted) |
 | logic_bench, failed checks of the closed-loop logic bench | 0 | 0 | | met (RTL, Verilator) |
 | logic_reset, unknown outputs after CAL | 0 | 0 | | met (RTL, Icarus) |
 | flow_route, routing violations | 0 | 0 | | met (routed logic) |
 | flow_setup_slow / flow_setup_fast | at least 0 ns | 9.80 / 9.91 ns | slow | met (routed logic, 5% derate) |
 | flow_hold_slow / flow_hold_fast | at least 0 ns | 0.397 / 0.111 ns | fast | met (routed logic, 5% derate) |
 
-All 48 trim runs lie inside both windows. The medians of the corners run from 994.1 kHz (fast, -20 C) to 1027.8 kHz (slow, -20 C), so the corner term is still there, and slow, -20 C keeps 0.6% to the top of the window (sample 5, 1043.3 kHz).
-The random term that follows each sample through the corners is about 0.55% (sigma) of the cutoff, down from 1.6% in the previous landing. Most of it had been the replica's own offset current, which shifted charge at its one chop. The replica now integrates over four periods (straight, chopped, chopped, straight) with half the input signal, so that charge cancels too. This is the fourth recorded attempt on the cutoff (design failures, section Cutoff high at slow, -20 C; run log, section Replica offset and the chop).
+All 48 trim runs lie inside both windows, 1.0% below the top of the fc_high window and 1.6% above its bottom. The medians of the corners run from 980.0 kHz (fast, -20 C) to 1009.3 kHz (slow, -20 C), so the corner term of about 2.4% between tt and slow, -20 C is still there.
+This landing made the trim run four to five times faster (see the CI time below). Its DAC and layout changes drew a new set of fixed-seed samples, on which slow, -20 C, sample 8 first landed at 1050.3 kHz, so each node array gained one unit a half, which lowers both trimmed cutoffs by about 1% (design failures, section Cutoff over the window on the new draws). The corner medians therefore lie 1.35 to 2.0% below the previous landing's (run log, section Trim at the corners after the run-time changes).
+The random term that follows each sample through the corners is about 0.83% (sigma) of the cutoff on the new draws, against 0.55% on the previous landing's, which eight samples cannot tell apart. The four-period integration (straight, chopped, chopped, straight) had brought it down from 1.6% (design failures, section Cutoff high at slow, -20 C; run log, section Replica offset and the chop).
 The corner term has a supply part (the Gm at which the replica trips falls 1.8 to 2.8% from 1.62 to 1.98 V, bench replica_trip, schematic) and a part of the replica against the filter's nodes. Neither is mended, and both are listed in signoff/pending.
-At fast, -20 C two of the eight searches end at code 0 (code_at_rail = 1), at 1007.7 and 1000.0 kHz.
-Outside CI (extracted core, run log, section Crossings on the fixed-seed samples), the crossing ss, 1.62 V, -20 C with res and cap low misses fc_high on 6 of its 8 samples (up to 1070.6 kHz) and fc_low on 7, and ff, 1.62 V, 85 C with res and cap low misses fc_low on one (526.3 kHz). Both come from the corner term, and both are listed in signoff/pending.
+At fast, -20 C two of the eight searches end at code 0 (code_at_rail = 1), at 972.0 and 994.6 kHz.
+Outside CI, on the previous landing's extracted core (run log, section Crossings on the fixed-seed samples), the crossing ss, 1.62 V, -20 C with res and cap low misses fc_high on 6 of its 8 samples (up to 1070.6 kHz) and fc_low on 7, and ff, 1.62 V, 85 C with res and cap low misses fc_low on one (526.3 kHz). Both come from the corner term, and both are listed in signoff/pending.
 The comparator's random offset is 1.92 mV at 3 sigma over 16 fixed-seed samples at tt (bench strongarm, schematic, outside CI; run log, section Comparator offset), against a budget line of 2 mV, and its kickback is 0.061 mV or less at every corner and at 1.62 V.
 The Verilog-A model is 0.4% low at every corner, because it takes its node capacitances from the netlist and counts wiring to cell-internal nets as to ground.
 The noise figure is an estimate from .noise at the held code, because ngspice has no periodic noise analysis.
 The HD3 tone runs hold CLK low once TRIM holds.
+The rows function_tt and function run the whole circuit on the schematic core, which trims about 5% lower than the extracted core because the schematic of the drawn cells carries none of their wiring, so they sit near the lower edge of their window (-3.610 dB at slow against -3.73 dB).
 
 The core is drawn by layout/croleap_core.py and checked by `signoff run signoff/croleap_core.toml`: DRC in KLayout and Magic, LVS in Magic and Netgen, and capacitance extraction, with a row on the extracted core's output common mode.
-Its area is 161,390 um2 (about 483 by 335 um), from the same CI run.
+Its area is 167,264 um2 (about 482 by 347 um), from the same CI run. The cells' input pairs and cascodes and the banks' PMOS switches are drawn as 10 um fingers, and the rest as 5 um fingers.
 
 ![Drawn core](doc/layout.png)
 
@@ -98,8 +100,13 @@ Four planted faults, each a patch in tests/faults/ applied to a copy, were caugh
 The datasheet is doc/datasheet.rst. Runs made outside CI, with their commands, are in the run log, the review findings with the run that covers each are in the design review, and the design failures are in their own notes, all under doc/.
 
 Both configurations ended SIGNOFF PASS in that run: croleap.toml with all 30 items of its spec check and its three planted faults, and croleap_core.toml with DRC, LVS, extraction, its row and its fault. The only locked row that is missed is the stretch goal noise_stretch, which gates nothing.
-signoff/pending, which CI prints, keeps the project's own open items: the trim at two crossings, the corner, supply and random terms of the trim, and the CI time.
-On a clean clone (commit 81c0305), .ci/run took 8,169 s (136 minutes) of wall time on 8 cores and ended with exit 0, against an aim of 30 minutes. The rows of croleap.toml took 7,264 s, mostly the 48 extracted trim runs of about 13 minutes each for eight at a time, and its three planted faults 867 s. For about 85 of those minutes the cores were shared with the two crossing runs of the run log, four ngspice runs at a time.
+signoff/pending, which CI prints, keeps the project's own open items: the trim at two crossings and the corner, supply and random terms of the trim.
+On a clean clone (commit df3d41f) with an empty HOME, .ci/run ended with exit 0 and printed a wall time of 1,703 s on 8 cores, within the aim of 1,800 s; the previous landing's took 8,169 s.
+The rows of croleap.toml took 1,646 s with their three planted faults (42 s), and croleap_core.toml 37 s.
+Of the 12,100 core-seconds of ngspice runs that `make bench-times` lists, the 48 trim runs took 8,557 (178 s each on average, 210 s at most, with eight in parallel) and the other 15 searches, in benches hd3, noise, model and the duty and common-mode rows, most of the rest.
+A trim run is thus over the aim of 2 minutes with eight in parallel. An earlier CI run of this landing (commit 8d01280, with a 20 ns step limit and the previous node arrays) averaged 138 s a trim run although its search took more time points, so this figure moves with the machine's speed by a quarter or more.
+By its core-seconds, the run would take about four times as long on 2 cores, near 6,800 s against the 7,200 s after which a landing is refused.
+The run log (section Trim run time, extracted core) gives the profile of one search and what each change did.
 
 ## Pins
 
