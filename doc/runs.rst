@@ -393,7 +393,7 @@ Each change and what it moved:
 
 - KLU factors and solves about three times faster than Sparse 1.3. The codes and vtune were the same to five digits. It is set only in transients, because it breaks .noise.
 - Each DAC branch of N units is now one kit instance with m = N and mult = N. On nominal devices every current is the same as with N instances, and the code and vtune were the same to five digits. Under mismatch the copies share one draw whose spread mult scales to that of the mean of N units, so the fixed-seed samples draw differently from the previous landing.
-- The cells' input pairs and cascodes and the banks' PMOS switches are drawn as 10 um fingers (layout/croleap_core.py), which cut the core from 1,066 to 730 MOSFETs. The interdigitated halves of the input pair keep their order. The core's area went from 161,392 to 167,264 um2, under its goal of 170,000 um2 (`signoff run signoff/croleap_core.toml`: DRC, LVS, extraction, its row and its fault passed). The drawn devices now bin differently, which is taken up in the table below.
+- The cells' NMOS (input pairs, cascodes and tails) and the banks' PMOS switches are drawn as fingers of up to 10 um (layout/croleap_core.py), which cut the core from 1,066 to 730 MOSFETs. The interdigitated halves of the input pair keep their order. The core's area went from 161,392 to 167,264 um2, under its goal of 170,000 um2 (`signoff run signoff/croleap_core.toml`: DRC, LVS, extraction, its row and its fault passed). The drawn devices now bin differently, which is taken up in the table below.
 - ngspice lowers trtol from 7 to 1 wherever an XSPICE device stands, and the logic's bridges are such devices. The search now keeps trtol = 7 and a 20 ns step limit instead of 5 ns. Against trtol = 1 and 5 ns on the same netlist, each of the five decisions' overdrives (plates against their threshold taps at the comparator's clock edge, now printed by every search) moved by 27 uV at most at tt, slow and fast, and the codes were the same. reltol stays at 1e-4.
 - After the first CI run, the step limit went to 50 ns and CAL is released after three periods (1.5 us) instead of six, because the operating point already starts every block settled. On the tt search deck this took the accepted points from 5,056 to 4,408 and the iterations from 25,231 to 23,095 (runs sharing the machine, so the wall times are not compared). Against trtol = 1 and 5 ns the overdrives moved by 13 uV at most at tt, 26 uV at slow and 8 uV at fast, with the same codes, and on the schematic the codes stayed 8, 9 and 7.
 - A smoother clock (a tanh edge in place of the 1 ns ramps) saved another fifth of the time, but it moved the overdrives by up to 1 mV at tt. The clock's waveform itself changed there and the cause was not traced, so it was not taken.
@@ -491,7 +491,7 @@ The corner medians of the 48 sampled trim runs are compared with the previous la
 
 In CI, with eight runs in parallel (`make bench-times CONFIG=croleap` after `signoff run signoff/croleap.toml`), a trim run took 138 s on average in the first CI run of this landing (commit 8d01280, 20 ns step limit) and 178 s in the last (commit df3d41f, 50 ns step limit, 210 s at most), against about 13 minutes on the previous landing.
 The second figure is higher although its search takes fewer points, because the machine ran slower during that run (it shared the machine only with three ngspice runs of about 12 s and two layout scripts); both are over the aim of 2 minutes.
-The last run's .ci/run printed 1,703 s of wall time, of which 1,646 s were the rows and faults of croleap.toml.
+That run's .ci/run printed 1,703 s of wall time, of which 1,646 s were the rows and faults of croleap.toml. A run on the next commit (62f1ef0, documents only) gave the same figures, 175 s a trim run and 1,633 s of wall time.
 
 Trim at the corners after the run-time changes
 ----------------------------------------------

@@ -82,7 +82,7 @@ The HD3 tone runs hold CLK low once TRIM holds.
 The rows function_tt and function run the whole circuit on the schematic core, which trims about 5% lower than the extracted core because the schematic of the drawn cells carries none of their wiring, so they sit near the lower edge of their window (-3.610 dB at slow against -3.73 dB).
 
 The core is drawn by layout/croleap_core.py and checked by `signoff run signoff/croleap_core.toml`: DRC in KLayout and Magic, LVS in Magic and Netgen, and capacitance extraction, with a row on the extracted core's output common mode.
-Its area is 167,264 um2 (about 482 by 347 um), from the same CI run. The cells' input pairs and cascodes and the banks' PMOS switches are drawn as 10 um fingers, and the rest as 5 um fingers.
+Its area is 167,264 um2 (about 482 by 347 um), from the same CI run. The cells' NMOS (input pairs, cascodes and tails) and the banks' PMOS switches are drawn as fingers of up to 10 um, and the rest of up to 5 um.
 
 ![Drawn core](doc/layout.png)
 
@@ -101,11 +101,11 @@ The datasheet is doc/datasheet.rst. Runs made outside CI, with their commands, a
 
 Both configurations ended SIGNOFF PASS in that run: croleap.toml with all 30 items of its spec check and its three planted faults, and croleap_core.toml with DRC, LVS, extraction, its row and its fault. The only locked row that is missed is the stretch goal noise_stretch, which gates nothing.
 signoff/pending, which CI prints, keeps the project's own open items: the trim at two crossings and the corner, supply and random terms of the trim.
-On a clean clone (commit df3d41f) with an empty HOME, .ci/run ended with exit 0 and printed a wall time of 1,703 s on 8 cores, within the aim of 1,800 s; the previous landing's took 8,169 s.
-The rows of croleap.toml took 1,646 s with their three planted faults (42 s), and croleap_core.toml 37 s.
-Of the 12,100 core-seconds of ngspice runs that `make bench-times` lists, the 48 trim runs took 8,557 (178 s each on average, 210 s at most, with eight in parallel) and the other 15 searches, in benches hd3, noise, model and the duty and common-mode rows, most of the rest.
+On a clean clone (commit 62f1ef0) with an empty HOME, .ci/run ended with exit 0 and printed a wall time of 1,633 s on 8 cores, within the aim of 1,800 s; the previous landing's took 8,169 s. The run before it, on commit df3d41f with the same circuits and benches, printed 1,703 s and gave the same figures.
+The rows of croleap.toml took 1,586 s with their three planted faults (38 s), and croleap_core.toml 28 s.
+Of the 11,800 core-seconds of ngspice runs that `make bench-times` lists, the 48 trim runs took 8,419 (175 s each on average, 195 s at most, with eight in parallel) and the other 15 searches, in benches hd3, noise, model and the duty and common-mode rows, most of the rest.
 A trim run is thus over the aim of 2 minutes with eight in parallel. An earlier CI run of this landing (commit 8d01280, with a 20 ns step limit and the previous node arrays) averaged 138 s a trim run although its search took more time points, so this figure moves with the machine's speed by a quarter or more.
-By its core-seconds, the run would take about four times as long on 2 cores, near 6,800 s against the 7,200 s after which a landing is refused.
+By its core-seconds, the run would take about four times as long on 2 cores, near 6,500 s against the 7,200 s after which a landing is refused.
 The run log (section Trim run time, extracted core) gives the profile of one search and what each change did.
 
 ## Pins
