@@ -301,4 +301,4 @@ PR1 to PR4 concern the I/Q variant, which is not built yet, and are entered here
      - 63 croleap searches at a 3-minute unloaded figure already take 24 of the 30 minutes, and a loaded search took 6 to 13 minutes, so the I/Q rows would not fit; the last landing's CI took 6,302 s against a limit of 7,200 s.
      - medium
      - The budget is counted in core-minutes with eight runs in parallel. The search was profiled and cut where the time went (KLU, fewer device instances in the DAC and the drawn core, trtol 7 with a 20 ns step limit), and the planted fault nl_units moved to a row at a held code that needs no search.
-     - CI wall time printed by .ci/run (1,633 s on 8 cores on commit 62f1ef0) and the run times that `make bench-times` prints after each configuration; run log, section Trim run time, extracted core.
+     - CI wall time printed by .ci/run (1,633 and 1,703 s on 8 cores, and 1,958 s on a run while the machine ran slower; pending row ci_time) and the run times that `make bench-times` prints after each configuration; run log, section Trim run time, extracted core.

@@ -100,12 +100,13 @@ Four planted faults, each a patch in tests/faults/ applied to a copy, were caugh
 The datasheet is doc/datasheet.rst. Runs made outside CI, with their commands, are in the run log, the review findings with the run that covers each are in the design review, and the design failures are in their own notes, all under doc/.
 
 Both configurations ended SIGNOFF PASS in that run: croleap.toml with all 30 items of its spec check and its three planted faults, and croleap_core.toml with DRC, LVS, extraction, its row and its fault. The only locked row that is missed is the stretch goal noise_stretch, which gates nothing.
-signoff/pending, which CI prints, keeps the project's own open items: the trim at two crossings and the corner, supply and random terms of the trim.
+signoff/pending, which CI prints, keeps the project's own open items: the trim at two crossings, the corner, supply and random terms of the trim, and the CI time.
 On a clean clone (commit 62f1ef0) with an empty HOME, .ci/run ended with exit 0 and printed a wall time of 1,633 s on 8 cores, within the aim of 1,800 s; the previous landing's took 8,169 s. The run before it, on commit df3d41f with the same circuits and benches, printed 1,703 s and gave the same figures.
+A third run, on commit a0f5a7f, gave the same figures too, but took 1,958 s, because the machine ran about a fifth slower then (215 s a trim run on average, and two ngspice runs outside CI shared its last four minutes). The 30-minute aim is therefore met only with little margin, and signoff/pending keeps it as row ci_time.
 The rows of croleap.toml took 1,586 s with their three planted faults (38 s), and croleap_core.toml 28 s.
 Of the 11,800 core-seconds of ngspice runs that `make bench-times` lists, the 48 trim runs took 8,419 (175 s each on average, 195 s at most, with eight in parallel) and the other 15 searches, in benches hd3, noise, model and the duty and common-mode rows, most of the rest.
 A trim run is thus over the aim of 2 minutes with eight in parallel. An earlier CI run of this landing (commit 8d01280, with a 20 ns step limit and the previous node arrays) averaged 138 s a trim run although its search took more time points, so this figure moves with the machine's speed by a quarter or more.
-By its core-seconds, the run would take about four times as long on 2 cores, near 6,500 s against the 7,200 s after which a landing is refused.
+By its core-seconds, the run would take about four times as long on 2 cores, 6,500 to 7,800 s against the 7,200 s after which a landing is refused.
 The run log (section Trim run time, extracted core) gives the profile of one search and what each change did.
 
 ## Pins
