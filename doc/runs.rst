@@ -397,6 +397,7 @@ Each change and what it moved:
 - ngspice lowers trtol from 7 to 1 wherever an XSPICE device stands, and the logic's bridges are such devices. The search now keeps trtol = 7 and a 20 ns step limit instead of 5 ns. Against trtol = 1 and 5 ns on the same netlist, each of the five decisions' overdrives (plates against their threshold taps at the comparator's clock edge, now printed by every search) moved by 27 uV at most at tt, slow and fast, and the codes were the same. reltol stays at 1e-4.
 - After the first CI run, the step limit went to 50 ns and CAL is released after three periods (1.5 us) instead of six, because the operating point already starts every block settled. On the tt search deck this took the accepted points from 5,056 to 4,408 and the iterations from 25,231 to 23,095 (runs sharing the machine, so the wall times are not compared). Against trtol = 1 and 5 ns the overdrives moved by 13 uV at most at tt, 26 uV at slow and 8 uV at fast, with the same codes, and on the schematic the codes stayed 8, 9 and 7.
 - A smoother clock (a tanh edge in place of the 1 ns ramps) saved another fifth of the time, but it moved the overdrives by up to 1 mV at tt. The clock's waveform itself changed there and the cause was not traced, so it was not taken.
+- The same 1 ns trapezoid written as a B-source, which registers no breakpoints, saved 9% on the tt search deck but moved the overdrives by up to 4.7 mV (the fifth decision from -0.52 to -5.27 mV), most likely because without breakpoints the steps no longer land on the clock's corners (not traced further), so it was not taken either.
 
 Each clock edge still costs about 30 time points, because ngspice restarts from a short step after each corner of the source's ramp and doubles it from there; the 20 ns or 50 ns steps between edges are the rest.
 
@@ -491,6 +492,7 @@ The corner medians of the 48 sampled trim runs are compared with the previous la
 
 In CI, with eight runs in parallel (`make bench-times CONFIG=croleap` after `signoff run signoff/croleap.toml`), a trim run took 138 s on average in the first CI run of this landing (commit 8d01280, 20 ns step limit) and 178 s in the last (commit df3d41f, 50 ns step limit, 210 s at most), against about 13 minutes on the previous landing.
 The second figure is higher although its search takes fewer points, because the machine ran slower during that run (it shared the machine only with three ngspice runs of about 12 s and two layout scripts); both are over the aim of 2 minutes.
+Row model_cl_c1 now runs bench model at code 16 with no search, three runs more than before; they took 15.7 to 18.3 s each in the CI run on commit 3a4a4eb, against 129 to 144 s for the model runs with a search, and its planted fault reruns only those three.
 That run's .ci/run printed 1,703 s of wall time, of which 1,646 s were the rows and faults of croleap.toml. A run on the next commit (62f1ef0, documents only) gave the same figures, 175 s a trim run and 1,633 s of wall time.
 A third run (a0f5a7f, documents only) gave the same figures again, with 215 s a trim run and 1,958 s of wall time; two ngspice runs outside CI shared its last four minutes, and its trim runs had averaged 212 s before they started.
 
