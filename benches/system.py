@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 from croleap_bench import CODE_FROM_PINS, CLOCK_PERIOD, LOGIC_ALIVE, TRANSIENT_SOLVER, Run, check_logic_alive, stimulus, tone_drive
 from croleap_meas.errors import MeasurementError
-from croleap_meas.lockin import gain_db
+from croleap_meas.lockin import gain_db, lock_in
+from croleap_meas.response import butterworth_magnitude
 from croleap_meas.spice import figure, read_table
 
 RAMP = (1e-6, 10e-6)  # start and rise of supply and references
@@ -10,12 +11,26 @@ SEARCH_PERIODS = 37
 TONES = [(0.05, 100e3), (0.05, 1e6)]  # peak differential amplitude, frequency
 SETTLE = 5e-6
 WINDOW_PERIODS = 1  # of the lower tone
+# no input between the search and the tones, for the output spur at CLK
+QUIET_SETTLE = 2e-6
+SPUR_PERIODS = 8  # of CLK
+
+
+def clock_spur(time, out, start, gain_1mhz_db):
+    """CLK spur at the output, and at the input through the ladder's magnitude at CLK.
+
+    The ladder is taken as third-order Butterworth with the cutoff that the measured 1 MHz gain implies.
+    """
+    frequency = 1 / CLOCK_PERIOD
+    amplitude, _ = lock_in(time, out, frequency, start, SPUR_PERIODS)
+    return amplitude, amplitude / butterworth_magnitude(frequency, 1e6, gain_1mhz_db)
 
 
 def main():
     run = Run()
     cal_release = RAMP[0] + RAMP[1] + CAL_DELAY
-    tones_start = cal_release + (SEARCH_PERIODS + 3) * CLOCK_PERIOD
+    quiet_start = cal_release + (SEARCH_PERIODS + 3) * CLOCK_PERIOD + QUIET_SETTLE
+    tones_start = quiet_start + SPUR_PERIODS * CLOCK_PERIOD
     start = tones_start + SETTLE
     stop = start + WINDOW_PERIODS / TONES[0][1]
     record = run.folder / "system.txt"
@@ -48,6 +63,9 @@ wrdata {record} input out
     print(f"gain_100khz_db = {low:.3f}")
     print(f"gain_1mhz_db = {high - low:.3f}")
     print(f"idd_ma = {figure(found, 'idd_ma'):.4f}")
+    spur_out, spur_in = clock_spur(time, out, quiet_start, high - low)
+    print(f"clk_spur_out_uv = {spur_out * 1e6:.3f}")
+    print(f"clk_spur_in_uv = {spur_in * 1e6:.3f}")
 
 
 if __name__ == "__main__":

@@ -30,11 +30,11 @@ XCrep rep_d vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * held the midpoint on VREF gave the replica input its offset (1 mV sigma, 0.4% of Gm a mV).
 * The difference of source and sink flows into the pin and moves only the threshold taps' common mode.
 XMstrsrc vthp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XR1 vthp t1 vss sky130_fd_pr__res_high_po_2p85 l=20.7
-XR2 t1 t2 vss sky130_fd_pr__res_high_po_2p85 l=20.7
+XR2 vthp t2 vss sky130_fd_pr__res_high_po_2p85 l=20.7
 * The input taps sit halfway along the two resistors beside VREF, because the replica integrates
-* over four periods. Each half is two string units in parallel, so the ratio stays 8 whatever the
-* end resistance.
+* over four periods. Each half is two string units in parallel, so the ratio stays 6 whatever the
+* end resistance. Six units rather than eight call for a third more C_rep at the same trip, so its
+* wiring and comparator load take a share of it closer to that of the cells and wires in a node.
 XR3 t2 t5 vss sky130_fd_pr__res_high_po_2p85 l=20.7
 XR4a1 t5 vinp vss sky130_fd_pr__res_high_po_2p85 l=20.7
 XR4a2 t5 vinp vss sky130_fd_pr__res_high_po_2p85 l=20.7
@@ -45,8 +45,7 @@ XR5a2 vref vinn vss sky130_fd_pr__res_high_po_2p85 l=20.7
 XR5b1 vinn t6 vss sky130_fd_pr__res_high_po_2p85 l=20.7
 XR5b2 vinn t6 vss sky130_fd_pr__res_high_po_2p85 l=20.7
 XR6 t6 t3 vss sky130_fd_pr__res_high_po_2p85 l=20.7
-XR7 t3 t4 vss sky130_fd_pr__res_high_po_2p85 l=20.7
-XR8 t4 vthn vss sky130_fd_pr__res_high_po_2p85 l=20.7
+XR7 t3 vthn vss sky130_fd_pr__res_high_po_2p85 l=20.7
 XMstrsink vthn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * WIRE ESTIMATES

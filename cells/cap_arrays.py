@@ -7,12 +7,12 @@ UNIT_UM = 5.0  # every node capacitor and C_rep is made of this one cap_mim_m3_1
 # The counts put the trimmed cutoffs of every corner in the middle of their windows. One unit a half on
 # every node, in main and bank alike, moves both cutoffs by about 1%.
 NODES = {
-    "n1": {"main": 43, "cm": 10, "bank": 59, "bankcm": 10},
-    "nl": {"main": 115, "cm": 10, "bank": 125, "bankcm": 10},
-    "n3": {"main": 49, "cm": 10, "bank": 59, "bankcm": 10},
+    "n1": {"main": 43, "cm": 10, "bank": 60, "bankcm": 10},
+    "nl": {"main": 115, "cm": 10, "bank": 126, "bankcm": 10},
+    "n3": {"main": 49, "cm": 10, "bank": 60, "bankcm": 10},
 }
-# units of the two antiparallel halves, equal so both plates see the same bottom-plate load; one unit moves the trimmed cutoff by about 1.2%
-REPLICA_UNITS = (40, 40)
+# units of the two antiparallel halves, within one of each other so both plates see nearly the same bottom-plate load; one unit moves the trimmed cutoff by about 0.75%
+REPLICA_UNITS = (60, 59)
 
 SWITCHES = """
 * BANK SWITCHES

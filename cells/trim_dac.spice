@@ -11,14 +11,14 @@ XMbd vbd vbd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 p
 * CURRENT UNITS
 * Every branch repeats one unit, 0.11 uA from vbd. At W = 1.5 or more the narrow-width excess moves it by
 * under 1% over corners, where W = 1 moves it by 5%, so the offset and the segments keep their ratio.
-* b4 and b3 pick the segment, and b2..b0 add 4, 2 and 1 of its steps. The steps grow as 4, 6, 9 and 13
-* units, so each is 1.7 to 3.3% of Gm. Segments below the chosen one run in full, their bit branches
+* b4 and b3 pick the segment, and b2..b0 add 4, 2 and 1 of its steps. The steps grow as 4, 6, 9 and 16
+* units, so each is 2.0 to 3.4% of Gm. Segments below the chosen one run in full, their bit branches
 * plus a completing branch of one step.
 * A branch of N units is one instance with m = N, so each copy keeps the unit's geometry. The copies
 * share one mismatch draw, and mult = N scales it to the spread of the mean of N separate units.
 
-* offset, 63 units
-XMuoff off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=63 m=63
+* offset, 53 units
+XMuoff off vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=53 m=53
 
 * segment 0, steps of 4 units
 XMus0b0 s0b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=4 m=4
@@ -44,10 +44,10 @@ XMus2b2 s2b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd
 * segment 2 completion
 XMus2x s2x vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=9 m=9
 
-* segment 3, steps of 13 units
-XMus3b0 s3b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=13 m=13
-XMus3b1 s3b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=26 m=26
-XMus3b2 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=52 m=52
+* segment 3, steps of 16 units
+XMus3b0 s3b0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=16 m=16
+XMus3b1 s3b1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=32 m=32
+XMus3b2 s3b2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=64 m=64
 
 * BRANCH SWITCHES
 * An unused branch is steered into the dump diode rather than left open. An open unit falls into

@@ -7,8 +7,9 @@ from .checks import as_complex_series, as_series, increasing, same_length
 from .errors import MeasurementError
 
 # GM LAW
-STEPS = (4, 6, 9, 13)  # DAC units a code step adds in each segment
-UNITS_REF = 143
+STEPS = (4, 6, 9, 16)  # DAC units a code step adds in each segment
+OFFSET_UNITS = 53
+UNITS_REF = 133
 CODES = 32
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -22,7 +23,7 @@ def dac_units(code):
         raise MeasurementError(f"code {code} is out of range")
     code = int(code)
     segment = code >> 3
-    return 63 + 8 * sum(STEPS[:segment]) + (code & 7) * STEPS[segment]
+    return OFFSET_UNITS + 8 * sum(STEPS[:segment]) + (code & 7) * STEPS[segment]
 
 
 def gm_law(code, r_pair, r_deg, units_ref=UNITS_REF):

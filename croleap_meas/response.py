@@ -62,3 +62,14 @@ def worst_from_zero(values):
     values = as_series("values", values, minimum=1)
     index = int(np.argmax(np.abs(values)))
     return float(values[index]), index
+
+
+def butterworth_magnitude(frequency, reference_frequency, reference_db, order=3):
+    """Magnitude at frequency of the Butterworth low-pass whose level at reference_frequency is reference_db."""
+    if frequency <= 0 or reference_frequency <= 0:
+        raise MeasurementError("frequencies must be positive")
+    excess = 10 ** (-reference_db / 10) - 1
+    if not np.isfinite(excess) or excess <= 0:
+        raise MeasurementError(f"a level of {reference_db:.3f} dB at {reference_frequency:g} Hz gives no Butterworth cutoff")
+    corner = reference_frequency * excess ** (-1 / (2 * order))
+    return float((1 + (frequency / corner) ** (2 * order)) ** -0.5)

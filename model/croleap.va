@@ -14,7 +14,7 @@ module croleap(inp, inn, outp, outn, vref, range);
     // Defaults are the typical corner's block runs at its trimmed code.
     parameter real r_pair = 2692;                       // the pair's own 2/gm1 (Ohm)
     parameter real r_deg = 17484;                       // degeneration at units_ref (Ohm)
-    parameter real units_ref = 143;
+    parameter real units_ref = 133;
     parameter integer code = 12 from [0:31];
 
     // CELLS
@@ -50,10 +50,10 @@ module croleap(inp, inn, outp, outn, vref, range);
         // GM LAW
         segment = code / 8;
         bits = code % 8;
-        dac_units = 63;
+        dac_units = 53;
         for (k = 0; k < segment; k = k + 1)
             dac_units = dac_units + 8 * ((k == 0) ? 4 : (k == 1) ? 6 : 9);
-        dac_units = dac_units + bits * ((segment == 0) ? 4 : (segment == 1) ? 6 : (segment == 2) ? 9 : 13);
+        dac_units = dac_units + bits * ((segment == 0) ? 4 : (segment == 1) ? 6 : (segment == 2) ? 9 : 16);
         gm = 1 / (r_pair + r_deg * sqrt(units_ref / dac_units));
 
         // NODE CAPACITANCE AND LOSS

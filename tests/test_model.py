@@ -21,7 +21,7 @@ def unit_value(size):
 
 # GM LAW
 def test_dac_units_at_segment_edges():
-    assert [dac_units(code) for code in (0, 1, 8, 16, 24, 31)] == [63, 67, 95, 143, 215, 306]
+    assert [dac_units(code) for code in (0, 1, 8, 16, 24, 31)] == [53, 57, 85, 133, 205, 317]
     with pytest.raises(MeasurementError):
         dac_units(32)
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from croleap_meas.errors import MeasurementError
-from croleap_meas.response import attenuation, cutoff, level_at, magnitude_db, worst_from_zero
+from croleap_meas.response import attenuation, butterworth_magnitude, cutoff, level_at, magnitude_db, worst_from_zero
 
 
 def butterworth3(frequency, corner, gain=1.0):
@@ -64,3 +64,20 @@ def test_worst_from_zero_in_both_orders():
     assert worst_from_zero([0.9, -0.3]) == (0.9, 0)
     with pytest.raises(MeasurementError):
         worst_from_zero([])
+
+
+def test_butterworth_magnitude_from_its_cutoff():
+    assert butterworth_magnitude(2e6, 1e6, -3.0103) == pytest.approx(65 ** -0.5, rel=1e-4)
+
+
+def test_butterworth_magnitude_in_both_directions():
+    deep = 20 * np.log10(65 ** -0.5)
+    assert butterworth_magnitude(1e6, 2e6, deep) == pytest.approx(2 ** -0.5, rel=1e-4)
+    assert butterworth_magnitude(4e6, 2e6, deep) == pytest.approx((1 + 4 ** 6) ** -0.5, rel=1e-3)
+
+
+def test_butterworth_magnitude_without_loss_fails():
+    with pytest.raises(MeasurementError):
+        butterworth_magnitude(2e6, 1e6, 0.2)
+    with pytest.raises(MeasurementError):
+        butterworth_magnitude(2e6, 1e6, float("nan"))
