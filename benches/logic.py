@@ -16,7 +16,7 @@ from croleap_meas.errors import MeasurementError  # noqa: E402
 RTL = ROOT / "rtl" / "croleap_trim.sv"
 SOURCES = ROOT / "benches" / "logic"
 MODEL = ROOT / "model" / "croleap.va"
-UNITS_REF = 143.0  # DAC units of code 16, as fixed in trim_analog.sv
+UNITS_REF = 133.0  # DAC units of code 16, as fixed in trim_analog.sv
 TOOLS = ["verilator", "iverilog", "vvp", "make", "c++"]
 BUILD_MINUTES = 10
 RUN_MINUTES = 5

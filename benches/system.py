@@ -49,23 +49,27 @@ let idd_ma = -supply_current * 1000
 echo "idd_ma = $&idd_ma"
 let input = v(inp) - v(inn)
 let out = v(outp) - v(outn)
-wrdata {record} input out
+let common = (v(outp) + v(outn)) / 2
+wrdata {record} input out common
 .endc
 .end
 """
     found = run.simulate("system", deck)
     check_logic_alive(run, found, "system")
-    data = read_table(record, ["time", "input", "out"])
-    time, source, out = data[:, 0], data[:, 1], data[:, 2]
+    data = read_table(record, ["time", "input", "out", "common"])
+    time, source, out, common = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
     low = gain_db(time, out, source, TONES[0][1], start, WINDOW_PERIODS)
     high = gain_db(time, out, source, TONES[1][1], start, WINDOW_PERIODS * round(TONES[1][1] / TONES[0][1]))
     print(f"code = {int(round(figure(found, 'code')))}")
     print(f"gain_100khz_db = {low:.3f}")
     print(f"gain_1mhz_db = {high - low:.3f}")
     print(f"idd_ma = {figure(found, 'idd_ma'):.4f}")
+    # A circuit with no mismatch cancels the clock in the difference, so these need samples to mean much.
     spur_out, spur_in = clock_spur(time, out, quiet_start, high - low)
-    print(f"clk_spur_out_uv = {spur_out * 1e6:.3f}")
-    print(f"clk_spur_in_uv = {spur_in * 1e6:.3f}")
+    spur_common, _ = lock_in(time, common, 1 / CLOCK_PERIOD, quiet_start, SPUR_PERIODS)
+    print(f"clk_spur_out_uv = {spur_out * 1e6:.4g}")
+    print(f"clk_spur_in_uv = {spur_in * 1e6:.4g}")
+    print(f"clk_spur_common_uv = {spur_common * 1e6:.4g}")
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ MODEL = """module croleap(inp, inn);
     // parameter real r_pair = 1;
     parameter real r_pair = 3750 from (0:inf);        // the pair's own 2/gm1 (Ohm)
     parameter real r_deg = 21.25k from [0:inf);
-    parameter real units_ref = 143 from (0:inf);
+    parameter real units_ref = 133 from (0:inf);
     parameter real r_switch = 100;
 endmodule
 """
@@ -50,7 +50,7 @@ def test_missing_model_or_parameter_fails(tmp_path):
 
 def test_other_units_ref_fails(tmp_path):
     path = tmp_path / "croleap.va"
-    path.write_text(MODEL.replace("units_ref = 143", "units_ref = 286"))
+    path.write_text(MODEL.replace("units_ref = 133", "units_ref = 266"))
     with pytest.raises(MeasurementError):
         logic.model_parameters(path)
 

@@ -2,10 +2,10 @@
 module trim_analog #(
   parameter real R_PAIR    = 3.8e3,   // the pair's own 2/gm1 (Ohm)
   parameter real R_DEG     = 21e3,    // degeneration at UNITS_REF (Ohm)
-  parameter real UNITS_REF = 143.0,   // DAC units of code 16
+  parameter real UNITS_REF = 133.0,   // DAC units of code 16
   parameter real C_REP     = 10e-12,
   parameter real V_IN      = 25e-3,   // between the input taps
-  parameter real V_TH      = 200e-3,  // between the threshold taps
+  parameter real V_TH      = 150e-3,  // between the threshold taps
   parameter real OFFSET    = 2e-3,    // replica input offset
   parameter real PERIOD    = 500.0,   // ns
   parameter real RESOLVE   = 50.0,    // ns from the rising cmp_clk to cmp_out
@@ -44,12 +44,12 @@ module trim_analog #(
       2'd0:    return 4;
       2'd1:    return 6;
       2'd2:    return 9;
-      default: return 13;
+      default: return 16;
     endcase
   endfunction
 
   function automatic int units(logic [4:0] code);
-    int total = 63;
+    int total = 53;
     for (int segment = 0; segment < int'(code[4:3]); segment++)
       total += 8 * step(segment[1:0]);
     return total + int'(code[2:0]) * step(code[4:3]);
