@@ -8,7 +8,7 @@ from croleap_meas.errors import MeasurementError
 from croleap_meas.response import cutoff, magnitude_db
 from croleap_meas.spice import complex_column, figure, read_table
 from croleap_meas.trip import samples_at, window_mean, zero_crossing
-from replica_trip import FREEZE_DELAY, INTEGRATE_PERIODS, PERIODS_PER_STEP, PRECHARGE_PERIODS, VTUNE_SOURCE, controls, dc_gm
+from replica_trip import FREEZE_DELAY, INTEGRATE_PERIODS, PERIODS_PER_STEP, PRECHARGE_PERIODS, VTUNE_SOURCE, controls, dc_gm, references
 
 COARSE = np.linspace(1.08, 1.34, 6)
 FINE_SPAN = 0.012
@@ -39,14 +39,7 @@ def bench_text(run, vtune_source):
     """The core with its references, comparator load and range buffers; vtune from a source through 10 kOhm."""
     return f"""{run.includes(logic=False)}
 
-* SUPPLY AND REFERENCES
-vsupply vdd 0 {run.vdd}
-vref_source vref_source 0 0.9
-rref vref_source vref 1k
-cref vref 0 1n
-iref vdd iref 10u
-Xbias iref vref vbn vbp vs_rep vthp vinp vinn vthn vdd 0 bias
-
+{references(run.vdd)}
 * TUNING VOLTAGE
 vtune_source vtune_source 0 {vtune_source}
 rtune vtune_source vtune {VTUNE_SOURCE:g}
@@ -178,12 +171,7 @@ def cell_ac(run, vtune):
     """Gm of a lone gm_cell at 1 MHz against 10 kHz, outputs held together: magnitude ratio and phase."""
     deck = f"""Croleap gm_cell Gm against frequency
 {run.includes(logic=False)}
-vsupply vdd 0 {run.vdd}
-vref_source vref_source 0 0.9
-rref vref_source vref 1k
-cref vref 0 1n
-iref vdd iref 10u
-Xbias iref vref vbn vbp vs_rep vthp vinp vinn vthn vdd 0 bias
+{references(run.vdd)}
 vtune vtune 0 {vtune:.6f}
 vip inp vref 0 ac 0.5
 ein inn vref inp vref -1

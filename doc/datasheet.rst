@@ -22,7 +22,7 @@ Block diagram
                +-----+  | (C1)  +-----+  | (CL)  +-----+  | (C3)
         gt1: N1 -> N1 (-)  gl1: NL -> N1 (-)  gl3: N3 -> NL (-)  gt3: N3 -> N3 (-)
 
-   IREF, VREF -> bias -> vbn, vbp, vs_rep, taps at +-12.5 mV and +-100 mV
+   IREF, VREF -> bias -> vbn, vbp, vs_rep, taps at +-12.4 mV and +-74 mV
    taps -> replica Gm + C_rep -> StrongARM -> croleap_trim -> TRIM[4:0] -> trim_dac -> vtune (every cell)
    RANGE -> capacitor banks (the low range adds an equal bank to every node)
 
@@ -41,7 +41,7 @@ Block diagram
    * - strongarm
      - always-on preamplifier comparing each plate with its own threshold tap in degenerated standard-Vt pairs, StrongARM latch
    * - trim_dac
-     - segmented current DAC (offset 63 units, steps of 4, 6, 9 and 13 units) into the tuning diode
+     - segmented current DAC (offset 53 units, steps of 4, 6, 9 and 16 units) into the tuning diode
    * - bias
      - IREF mirrors, source-voltage replica (vs_rep), reference string on VREF
    * - croleap_trim
@@ -140,72 +140,72 @@ The run's spec/values.csv labels every figure schematic, because a configuration
    * - fc_high
      - -3 dB cutoff, high range, after trim
      - 950 to 1050 kHz
-     - 965.4
-     - 982.7 (median at tt)
-     - 1039.3
+     - 974.3
+     - 996.9 (median at tt)
+     - 1018.1
      - extracted
      - CI of this landing, met on 48 of 48 runs
    * - fc_low
      - -3 dB cutoff, low range, after trim
      - 475 to 525 kHz
-     - 485.3
-     - 494.8 (median at tt)
-     - 521.0
+     - 488.3
+     - 498.5 (median at tt)
+     - 509.2
      - extracted
      - CI of this landing, met on 48 of 48 runs
    * - dc_gain
      - DC differential gain, the range further from 0 dB
      - -1 to +1 dB
-     - -0.212
-     - -0.080 (median at tt)
-     - +0.059
+     - -0.245
+     - -0.112 (median at tt)
+     - +0.009
      - extracted
      - CI of this landing, met
    * - atten_3fc
      - attenuation at 3 fc, high range
      - at least 26 dB
-     - 28.51
-     - 28.69 (median at tt)
-     - 28.93
+     - 28.48
+     - 28.67 (median at tt)
+     - 28.88
      - extracted
      - CI of this landing, met
    * - hd3
      - 200 mVpp at 100 kHz, the worse range
      - at most -40 dBc
-     - -54.96
-     - -50.13
-     - -49.77
+     - -53.97
+     - -50.45
+     - -50.10
      - extracted
      - CI of this landing, met, stretch (-46 dBc) met too
    * - noise
      - input-referred, 10 kHz to 1 MHz, high range, estimate from .noise at the held code
      - at most 200 uVrms
-     - 108.4
-     - 126.1
-     - 141.4
+     - 110.4
+     - 124.8
+     - 139.9
      - extracted
-     - CI of this landing, met, stretch (140 uVrms) missed
+     - CI of this landing, met, stretch (140 uVrms) met too
    * - idd
      - supply current after trim, CLK running, from a transient
      - at most 1.4 mA
      - –
-     - 0.669
+     - 0.670
      - –
      - schematic
      - CI of this landing, met, tt only
    * - function_tt, function
      - whole circuit from power-up through the trim logic, gain at 1 MHz against 100 kHz, high range
      - -3.73 to -2.42 dB
-     - -3.610
-     - -3.539
-     - -3.539
+     - -3.169
+     - -3.026
+     - -3.026
      - schematic
      - CI of this landing, met
    * - startup
      - common-mode error of any node 5 us after the supply ramp
      - 0 to 50 mV
-     - 1.54
-     - 1.54
+     - 1.55
+     - 1.55
      - 1.61
      - schematic
      - CI of this landing, met
@@ -228,47 +228,47 @@ The run's spec/values.csv labels every figure schematic, because a configuration
    * - cmfb_pm_replica_integrate, cmfb_pm_replica_short
      - phase margin, replica loop while integrating and while shorted
      - at least 45 deg
-     - 49.2
-     - 55.3 / 56.3
-     - 61.0
+     - 49.1
+     - 55.1 / 56.3
+     - 60.9
      - schematic
      - CI of this landing, met
    * - bias_follower_pm
      - phase margin, follower that makes vs_rep, DAC codes 0 and 31
      - at least 45 deg
-     - 64.7
-     - 66.8
-     - 71.3
+     - 64.4
+     - 66.7
+     - 71.5
      - schematic
      - CI of this landing, met
    * - bank_switch
      - N1 bank switches, low range, differential
      - at most 200 Ohm
-     - 36.9
-     - 90.9
-     - 182.4
+     - 37.0
+     - 91.0
+     - 182.5
      - schematic
      - CI of this landing, met
    * - dc_gain_cm_high, dc_gain_cm_low
      - DC gain with the input common mode at VREF + 10 mV and VREF - 10 mV, tt
      - -1 to +1 dB
-     - -0.424
+     - -0.419
      - –
-     - +0.285
+     - +0.282
      - extracted
      - CI of this landing, met
    * - fc_duty45, fc_duty55
      - fc_high after a trim at 45% and 55% CLK duty, tt, two samples
      - 950 to 1050 kHz
-     - 980.2
      - 983.8
-     - 987.5
+     - 991.6
+     - 999.5
      - extracted
      - CI of this landing, met
    * - model_fc
      - cutoff of the Verilog-A model against the transistors, same corner and code, high range
      - at most 3%
-     - 0.37
+     - 0.36
      - 0.43
      - 0.44
      - model against extracted
@@ -314,16 +314,13 @@ The run's spec/values.csv labels every figure schematic, because a configuration
      - routed logic
      - CI of this landing, met (setup 9.803 and hold 0.397 ns at slow)
 
-Every locked row except the stretch goal noise_stretch is met in the CI run of this landing.
+Every locked row is met in the CI run of this landing, the stretch goals included (noise_stretch by 0.1 uVrms at fast).
 
-- noise_stretch misses at fast by 1.4 uVrms. It is a stretch goal and gates nothing.
-- Outside CI, on the previous landing's extracted core (run log, section Crossings on the fixed-seed samples), the crossing ss, 1.62 V, -20 C with res and cap low misses fc_high on 6 of 8 samples (up to 1070.6 kHz) and fc_low on 7 (up to 542.1 kHz). The crossing ff, 1.62 V, 85 C with res and cap low misses fc_low on one sample (526.3 kHz). signoff/pending lists both.
-
-All 48 trim runs lie inside both windows, but the corner term is still there: the medians of the corners run from 980.0 kHz (fast, -20 C) to 1009.3 kHz (slow, -20 C) on the extracted core. The runs keep 1.0% to the top of the fc_high window (slow, -20 C, sample 8, 1039.3 kHz) and 1.6% to its bottom (fast, -20 C, sample 3, 965.4 kHz), after the node arrays were re-centred by about -1% for the samples that this landing's DAC and layout drew anew (design failures, section Cutoff over the window on the new draws).
-A random term of about 0.83% (sigma) follows each sample through every corner on these draws, against 0.55% on the previous landing's and 1.6% with the two-period integration (run log, sections Trim at the corners after the run-time changes and Replica offset and the chop).
-The corner term has a supply part, in which the Gm at which the replica trips falls 1.8 to 2.8% from 1.62 to 1.98 V (bench replica_trip, schematic), and a part of the replica against the filter's nodes: the replica follows its own MIM array within 1.5%, while the filter's nodes, of which about 15% is wiring and device capacitance, move less than the MIM.
-Neither part is mended (design failures, section Cutoff high at slow, -20 C), and signoff/pending lists both.
-At fast, -20 C two of the eight searches end at code 0 (code_at_rail = 1), at 972.0 and 994.6 kHz.
+All 48 trim runs lie within ±4% in both ranges, fc_high from 974.3 to 1018.1 kHz and fc_low from 488.3 to 509.2 kHz on the extracted core.
+The medians of the corners run from 994.3 kHz (tt, -20 C) to 1007.5 kHz (fast, 85 C), and the searches end at codes 3 to 28, so every search keeps at least two codes to each rail.
+A random term of 0.48% (sigma) follows each sample through every corner on these draws (signoff/pending, replica_random_term).
+The replica's corner and supply terms were found in its phase changes and mended there (design failures, section Corner and supply terms in the replica's phase changes). The cutoff at the replica's continuous trip moves by -0.8% from 1.62 V to 1.98 V, and lies within -1.0% and +1.5% of tt at the locked corners and the crossings (bench corner_term, extracted core, nominal devices; run log, section Corner term at its cause).
+Outside CI, the four crossings on the eight fixed-seed samples (ss, 1.62 V, -20 C and ss, 1.98 V, 85 C with res and cap low; ff, 1.62 V, 85 C with res and cap low; ff, 1.98 V, -20 C with res and cap high) give fc_high from 973.8 to 1026.1 kHz and fc_low from 486.0 to 516.2 kHz on the extracted core, all within ±4% (run log, section Crossings after the mend).
 
 The logic bench and the reset test ran in the CI run of this landing (bench logic): no failure in 29,039 checks of the closed-loop bench and no unknown output in 491 checks of the reset test.
 
@@ -333,15 +330,15 @@ Response
 .. image:: response.png
    :alt: Gain and group delay of both ranges after trim at tt
 
-Gain and group delay of both ranges after the trim at tt, from the Verilog-A model with its parameters from the tt block runs (model).
-The picture was made on the previous landing's core (5 um fingers, node arrays one unit a half smaller) and was not made again.
-Written to doc/response.png by doc/plot_response.py (`make model-plots`).
+Gain and group delay of both ranges after the trim at tt (code 15), from the Verilog-A model with its parameters from the tt block runs on the core of this landing (model, `make model-records model-plots`, outside CI).
+The group delay is 321 ns at low frequency and peaks at 443 ns near 813 kHz in the high range, and 638 ns and 874 ns near 407 kHz in the low range (run log, section Records from the model).
+Written to doc/response.png by doc/plot_response.py.
 
 Trim procedure
 --------------
 
-The replica cell, driven with 25 mV from the ±12.5 mV taps, charges C_rep for four clock periods.
-The search adjusts the code until the ramp just reaches the threshold (the ±100 mV taps), so the trimmed cutoff is set by the clock period, a resistor ratio and a capacitor ratio.
+The replica cell, driven with 24.7 mV from the ±12.4 mV taps, charges C_rep for four clock periods.
+The search adjusts the code until the ramp just reaches the threshold (the ±74 mV taps, six times the input), so the trimmed cutoff is set by the clock period, a resistor ratio and a capacitor ratio.
 One comparison takes seven CLK periods, and a search makes five of them, one per bit from TRIM[4] down.
 
 .. list-table:: One SAR step
@@ -369,7 +366,7 @@ During a search vtune follows the trial codes, so the filter output must not be 
    :alt: Replica capacitor voltage, threshold and trim code through one search
 
 One search at tt on the schematic with nominal devices, outside CI (bench trim_record, `make trim-search-plot`). The picture is written by doc/plot_trim_search.py.
-The search ended at code 8, and the ramp passed the threshold by 57.1, -1.9, 29.6, 14.4 and 6.4 mV at the five decisions.
+The search ended at code 11, and the ramp passed the threshold by 27.3, -21.5, 4.7, -7.9 and -1.5 mV at the five decisions.
 The threshold sags while C_rep precharges from the taps and recovers before the decision.
 
 Gm against code
@@ -390,31 +387,66 @@ Unit Gm against code on the schematic, outside CI (bench gm_code, `make gm-code-
      - Largest step
      - Smallest step
    * - tt, 1.80 V, 27 C
-     - 33.43
-     - 68.51
-     - 3.14%
-     - 1.76%
+     - 30.62
+     - 69.48
+     - 3.80%
+     - 1.95%
    * - ss, 1.62 V, 85 C, res and cap high
-     - 28.65
-     - 57.77
-     - 3.09%
-     - 1.61%
+     - 26.29
+     - 58.49
+     - 3.73%
+     - 1.88%
    * - ff, 1.98 V, -20 C, res and cap low
-     - 38.74
-     - 79.66
-     - 3.17%
-     - 1.76%
+     - 35.45
+     - 80.80
+     - 3.84%
+     - 1.96%
 
-The quantisation step of about 3% is one-sided, because the SAR ends on the code below the crossing.
+The quantisation step of 2 to 3.8% is one-sided, because the SAR ends on the code below the crossing, so the trim sits on average about half a step below the replica's continuous trip, which C_rep is centred for.
 
 When to trim
 ~~~~~~~~~~~~
 
 - After every power-up, with CAL held high until VDD, VREF and IREF have settled.
-- After a change of temperature. With the code held, the cutoff falls by about 0.3% a degree below 27 C and 0.24% a degree above it, in both ranges (model, `make model-drift` at tt with the code 12 found at 27 C, run log, section Records from the model; made on an earlier core and not made again). A trim that ends 2% inside the window therefore holds ±5% for about 7 C either way, so the trim must be run again after any larger change of temperature.
+- After a change of temperature. With the code held, the cutoff falls by about 0.29% a degree below 27 C and 0.23% a degree above it, in both ranges (table below). A trim that ends 2% inside the window therefore holds ±5% for about 7 C either way, so the trim must be run again after any larger change of temperature.
 - After a change of supply. At a held code the unit Gm, and with it the cutoff, rises by 3.1 to 3.3% from 1.62 V to 1.98 V at tt (bench gm_code, schematic, run log, section Supply and corner terms, continuous).
 
 A change of RANGE needs no trim, because the replica never sees the banks.
+
+.. list-table:: Cutoff with the code held after a trim at tt, 27 C (code 15), outside CI (`make model-drift`)
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Temperature
+     - High range, extracted (kHz)
+     - Against 27 C
+     - High range, model (kHz)
+     - Low range, extracted (kHz)
+   * - -20 C
+     - 1139.0
+     - +13.8%
+     - 1134.5
+     - 570.3
+   * - 0 C
+     - 1075.3
+     - +7.5%
+     - 1071.2
+     - 538.3
+   * - 27 C
+     - 1000.5
+     - 0
+     - 996.2
+     - 500.6
+   * - 50 C
+     - 943.5
+     - -5.7%
+     - 939.5
+     - 472.0
+   * - 85 C
+     - 866.7
+     - -13.4%
+     - 863.4
+     - 433.6
 
 CAL timing
 ~~~~~~~~~~
@@ -430,6 +462,7 @@ Clock
 CLK must run at 2.000 MHz with a duty cycle from 45% to 55%.
 The trimmed cutoff is proportional to the clock frequency, so a frequency error goes into fc one for one.
 The duty cycle has no first-order effect, because every part of the integration is a whole number of periods (rows fc_duty45 and fc_duty55 above).
+With CLK running after the trim and no input, the output carries a spur at 2 MHz of less than 2 nV differential and 0.1 uV in common mode, less than 15 nV referred to the input through the filter's 18 dB at 2 MHz (bench system, schematic with an ideal supply source and no package, eight fixed-seed samples at tt, outside CI). The nominal circuit of the CI run is symmetric and cancels the differential spur to below 1 nV.
 
 Special cases
 -------------
@@ -447,7 +480,7 @@ Input common mode out of range
   The limits hold for an input common mode within VREF ± 10 mV (rows dc_gain_cm_high and dc_gain_cm_low, extracted). At a fixed vtune a cell's Gm follows its input common mode at about -0.4% a mV (run log, section Supply and corner terms, continuous), and only the input cell sees the mixer's common mode, so the DC gain moves with it. The cases at VREF ± 100 mV are run by benches trim_cm_high_reported and trim_cm_low_reported (schematic, `make review-runs`) and reported only.
 
 Code at a rail
-  A search that ends at code 0 or 31 prints code_at_rail = 1 in the trim benches, because the Gm needed may lie beyond the DAC range and the cutoff may be short of its target. This happens at fast, -20 C (see Figures).
+  A search that ends at code 0 or 31 prints code_at_rail = 1 in the trim benches, because the Gm needed may lie beyond the DAC range and the cutoff may be short of its target. No search of the CI run or of the crossings ends there: the codes run from 3 to 28 (see Figures).
 
 Layout
 ------
@@ -458,7 +491,7 @@ Layout
 The core drawn by layout/croleap_core.py (written by doc/plot_layout.py, `make layout-plot`).
 
 
-Its area is 167,264 um2 (about 482 by 347 um) in the CI run of this landing.
+Its area is 169,560 um2 in the CI run of this landing, against a goal of 170,000 um2.
 
 .. image:: trim_logic_layout.png
    :alt: Routed trim logic

@@ -87,7 +87,7 @@ Second review
      - Nothing set the half-step shift of the trip point, so with the trip at exactly 1.00 MHz a target just below code 1 at ff, -20 C, MIM low leaves code 0, 4.5% low, and about 936 kHz after the other terms.
      - high
      - The shift is put in C_rep alone and the taps are unchanged. The continuous trip at tt (bench ``replica_trip``) sat near 1021 kHz, but the comparator's systematic offset moves the loop's trip about one code higher, so C_rep was set from the trim's fixed-seed samples at tt to centre them near 1.00 MHz plus half the largest step of bench ``gm_code`` (5.8%).
-     - Benches ``replica_trip`` and ``gm_code`` at tt (run log); row fc_high on the 16 fixed-seed samples at tt in CI. The drop of the trimmed cutoff at the slow and fast corners is still open (signoff/pending).
+     - Benches ``replica_trip`` and ``gm_code`` at tt (run log); row fc_high on the 16 fixed-seed samples at tt in CI. The corner term was later found in the replica's phase changes and mended (bench ``corner_term``, run log, section Corner term at its cause).
    * - SR3
      - Power-up with CAL low never trims the filter, and the registers can wake in hold with any code.
      - medium
@@ -117,8 +117,8 @@ The table keeps each case with the fix that this landing made and the row or run
    * - LR2
      - The trim followed the supply where the filter did not (998.5, 1009.9 and 972.1 kHz at 1.62, 1.80 and 1.98 V at tt).
      - high
-     - The comparator's preamplifier now compares each plate with its own tap in degenerated pairs with tails of their own, and its trip moves by 0.2 mV or less between the supply ends; the replica's output chopper switches were widened. The term is not mended: on the extracted core at tt the trim still falls from 1007.4 kHz at 1.62 V to 973.3 kHz at 1.98 V while the untrimmed cutoff rises 3.3%, so its cause lies outside the comparator. Open in signoff/pending (supply_term).
-     - Bench ``strongarm`` at both supply ends; trim at tt at both supply ends and at slow at 1.98 V (run log).
+     - The comparator's preamplifier now compares each plate with its own tap in degenerated pairs with tails of their own, and its trip moves by 0.2 mV or less between the supply ends; the replica's output chopper switches were widened. With that alone the trim still fell from 1007.4 kHz at 1.62 V to 973.3 kHz at 1.98 V on the extracted core at tt. Bench ``corner_term`` later placed the cause in the replica's phase changes (slow input switches, the output switches' drop flipped with the cell's output capacitance, the non-overlap gap), which were mended there, and the continuous trim now moves by -0.8% from 1.62 V to 1.98 V at tt and at ff, 85 C.
+     - Bench ``strongarm`` at both supply ends; bench ``corner_term`` and bench ``trim`` at tt at both supply ends (run log, section Supply term after the mend).
    * - LR3
      - A DAC step was up to 5.8% of Gm, so quantisation alone spread the tt samples over 6%.
      - high
@@ -127,7 +127,7 @@ The table keeps each case with the fix that this landing made and the row or run
    * - LR4
      - slow, 85 C ended at code 31.
      - medium
-     - The DAC span was widened and its range moved with the unit current. Slow, 85 C now ends at codes 26 to 29, but at fast, -20 C four of the eight samples end at code 0 (fc_high 946.0 to 984.7 kHz in the CI run of the landing with the lower-offset comparator), so two spare codes at each rail are not reached.
+     - The DAC span was widened and its range moved with the unit current. At fast, -20 C samples still ended at code 0 until the offset went from 63 to 53 units and the top segment's step from 13 to 16, which widens the span by about 7%. In the CI run of this landing the 48 searches end at codes 3 to 28, and on the crossings at 5 to 18 (run log, section Crossings after the mend), so every run keeps two codes to each rail.
      - code_at_rail printed by every trim run in CI.
    * - LR5
      - The untrimmed cutoff falls by about 0.28% a degree at tt, which is the drift of a trimmed filter.
@@ -300,5 +300,5 @@ PR1 to PR4 concern the I/Q variant, which is not built yet, and are entered here
    * - PR5
      - 63 croleap searches at a 3-minute unloaded figure already take 24 of the 30 minutes, and a loaded search took 6 to 13 minutes, so the I/Q rows would not fit; the last landing's CI took 6,302 s against a limit of 7,200 s.
      - medium
-     - The budget is counted in core-minutes with eight runs in parallel. The search was profiled and cut where the time went (KLU, fewer device instances in the DAC and the drawn core, trtol 7 with a 20 ns step limit), and the planted fault nl_units moved to a row at a held code that needs no search.
-     - CI wall time printed by .ci/run (1,633 and 1,703 s on 8 cores, and 1,958 s on a run while the machine ran slower; pending row ci_time) and the run times that `make bench-times` prints after each configuration; run log, section Trim run time, extracted core.
+     - The budget is counted in core-minutes with eight runs in parallel: at most 2.0 minutes for one croleap trim run and 5.4 minutes for one I/Q search, with about 40 core-minutes for the build, the flow, the layout checks and the faults. The search was profiled and cut where the time went (KLU, fewer device instances in the DAC and the drawn core, trtol 7 with a 50 ns step limit), and the planted fault nl_units moved to a row at a held code that needs no search.
+     - CI wall time printed by .ci/run and the run times that `make bench-times` prints after each configuration (run log, section Trim run time, extracted core). In the CI run of this landing .ci/run printed 1,217 s, and a trim run took 127 s on average (161 s at most) with eight in parallel against the 2.0 minutes, 112 s in an earlier run of the same circuits (pending row ci_time). The I/Q search is not built yet.

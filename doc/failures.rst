@@ -213,13 +213,13 @@ The per-sample term fell from about 1.6% to 0.55% (sigma), and the over-correcti
 The corner term was not mended: the medians still run from 994.1 kHz (fast, -20 C) to 1027.8 kHz (slow, -20 C), and slow, -20 C keeps 0.6% to the top of the window (sample 5, 1043.3 kHz).
 
 
-Crossing ss, 1.62 V, -20 C with the passives low (open)
--------------------------------------------------------
+Crossing ss, 1.62 V, -20 C with the passives low (mended)
+---------------------------------------------------------
 
 On the extracted core the eight fixed-seed samples at this crossing trimmed to 1006.7 to 1107.6 kHz. fc_high missed on 5 of them and fc_low on 6 (run log, section Crossings on the fixed-seed samples).
 The trim is set by the same supply and replica terms as at slow, -20 C, and lands higher here than at the locked slow corner with the passives high.
 With the four-period integration the samples there trimmed to 1035.1 to 1070.6 kHz, missing fc_high on 6 samples and fc_low on 7. The spread is narrower, but the crossing still sits about 2.5% above slow, -20 C, and ff at 1.62 V and 85 C with the passives low now misses fc_low on one sample (526.3 kHz).
-It is not mended. Both cases are listed in signoff/pending.
+Both cases were listed in signoff/pending until the replica's phase changes were mended (section Corner and supply terms in the replica's phase changes). On the core of that landing the crossing trims to 1002.2 to 1024.0 kHz and 505.2 to 516.2 kHz, and ff, 1.62 V, 85 C to 992.1 to 1026.1 kHz and 498.1 to 515.1 kHz (run log, section Crossings after the mend).
 
 Tone runs too long on the extracted core
 ----------------------------------------
@@ -253,3 +253,21 @@ With the corner term still in the trim (slow, -20 C about 2.5% above tt) and up 
 Each node array gained one unit a half in main and bank (N1 43 and 59, NL 115 and 125, N3 49 and 59), which lowers both trimmed cutoffs by about 1% with the ladder's ratios nearly kept (tt, nominal devices: 1002.8 to 992.5 kHz at the same code 13).
 C_rep keeps its equal halves, and the search is not touched, since the codes depend only on the replica.
 The added units left the draws as they were: the next CI run found the same code in every run, and all 48 runs lie inside both windows, fc_high from 965.4 to 1039.3 kHz (run log, section Trim at the corners after the run-time changes).
+
+Corner and supply terms in the replica's phase changes
+------------------------------------------------------
+
+The trimmed cutoff carried a corner term (slow, -20 C about 2.5% above tt) and a supply term (about -3% from 1.62 V to 1.98 V) that none of the earlier attempts placed.
+Bench ``corner_term`` found it on the extracted core by taking the cutoff at the replica's continuous trip (run log, section Corner term at its cause).
+
+- The replica cell ran at the filter cells' operating point, and the filter's Gm at 1 MHz matched its DC value, so neither was the term.
+- The steady slope of the ramp followed the MIM corner alone, with the same capacitance per MIM at every process, supply and temperature.
+- The term sat in the phase changes of the ramp. The input chopper's minimum switches left the gates about 10 ns behind each change at ss, 1.62 V, -20 C, against about 3 ns at fast, and the falling PRE edge kicked one gate 70 mV the wrong way through 12.6 fF of drawn wiring.
+- The output switches (2/4 um) dropped about 18 mV with the ramp current through them at slow. The cell's own output capacitance, about 15% of the plates', is flipped at each chop and took that drop with it, so each ramp lost about 2.5% at slow and under 1% at fast.
+- The precharge left the plates 2.3% short of -V_th/2 at slow.
+- With the switches widened, the non-overlap gap at a chop grew to about 4 ns at slow, and in the gap the cell's current charged its own output, which the chop then flipped.
+
+The input chopper is now 2/4 um, the input short 4/8 um, the output chopper and the precharge switches 8/16 um, and the phase gates are sized for them. The threshold-to-input ratio is 6 instead of 8, with C_rep a third larger (halves of 60 and 59 units).
+The larger C_rep lowers the share of the cell's output capacitance in it from 0.15 to 0.11, and brings the share of the replica's wiring and comparator load nearer to that of the cells and wires in a filter node.
+Over the seven corners and crossings of the bench the continuous trim went from -2.9% to +5.7% against tt to -1.0% to +1.5%. The supply term at tt is now -0.8% from 1.62 V to 1.98 V in the continuous trim, and the Gm at the trip (bench replica_trip, schematic) falls by 0.6% where it fell by 1.8%.
+Two changes were tried and not kept: half the threshold (no change, so the term does not come from the output swing) and the cell's outputs held on the plates through the precharge (it removed the jump at the start, but not the corner term).

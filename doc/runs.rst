@@ -558,36 +558,172 @@ At fast, -20 C samples 4 and 5 end at code 0 (code_at_rail = 1), at 972.0 and 99
 Each sample's deviation from the median of its corner and temperature, averaged over the runs that did not end at code 0, is +0.08%, +0.64%, -0.06%, -0.36%, -0.54%, -1.22%, -0.17% and +1.58% for samples 1 to 8, about 0.83% sigma, against 0.55% on the previous landing's draws.
 Eight samples give that sigma to about 25%, so the two figures do not differ by more than their uncertainty.
 
+Corner term at its cause (bench corner_term, extracted core)
+------------------------------------------------------------
+
+Bench ``corner_term`` (in signoff/review/crossings.toml, so it runs at the locked corners and at the crossings) runs the replica's ramps inside the drawn core with vtune from a source through 10 kOhm, one comparison per vtune value, and finds the vtune at which the frozen ramp meets the threshold.
+It then takes the filter's cutoff by AC at that vtune, which is the trim's result without the SAR step, so the corners compare without quantisation.
+From the Gm of a lone gm_cell at the trip it prints three capacitances, each also divided by the replica's MIM array alone at that corner:
+
+- cap_eff, Gm·vin·4T/V_th, the capacitance that the whole ramp implies;
+- cap_slope, Gm·vin over the slope in the middle of the second period, the capacitance that the steady ramp implies;
+- cap_filter, Gm/(2π·fc), the same for the filter.
+
+The trimmed cutoff follows cap_eff/cap_filter. `signoff sim signoff/review/crossings.toml corner_term --corner C`, nominal devices, each corner at its own temperature (tt 27 C, slow -20 C, fast 85 C).
+
+The previous landing's design:
+
+| Corner | fc at the trip (kHz) | cap_eff / MIM | cap_slope / MIM | cap_filter / MIM | Trim against tt |
+|---|---|---|---|---|---|
+| tt | 995.3 | 1.374 | 1.358 | 1.758 | 0 |
+| slow | 1024.7 | 1.387 | 1.322 | 1.722 | +3.06% |
+| fast | 996.7 | 1.409 | 1.407 | 1.799 | +0.17% |
+| ss, 1.62 V, -20 C, res and cap low | 1051.7 | 1.483 | 1.402 | 1.796 | +5.65% |
+| ff, 1.62 V, 85 C, res and cap low | 1024.9 | 1.456 | 1.412 | 1.811 | +2.84% |
+| ff, 1.98 V, -20 C, res and cap high | 966.0 | 1.311 | 1.323 | 1.727 | -2.91% |
+| ss, 1.98 V, 85 C, res and cap low | 1007.2 | 1.421 | 1.402 | 1.796 | +1.20% |
+
+What the bench showed:
+
+- The replica cell in the middle of its first integrating period and filter cell gl2 (N1 to NL) at the same vtune sit at the same operating point: the mean source voltage within 0.3 mV, the pair drains (the cascodes' margin) within 1 mV, the load gates (the CMFB set point) within 0.4 mV, and the output and input common modes within 1.6 mV at every corner. The tail current and gm1 were not printed; they follow from the same gate, source and drain voltages.
+- The filter's Gm at 1 MHz (lone gm_cell, outputs held together) is within 0.01% of its DC value in magnitude, and its phase is -0.003 to -0.16 degrees.
+- cap_slope per MIM is the same at each MIM corner whatever the process, supply and temperature: 1.321 to 1.323 at cap high and 1.402 to 1.412 at cap low. The steady ramp therefore follows its capacitors.
+- cap_filter/cap_slope moves by about ±1% with the MIM corner, because the replica's fixed capacitance (wiring, comparator inputs, the cell's output) is a larger share of it than a node's is of the node.
+- The rest is cap_eff/cap_slope, from 0.991 at ff, 1.98 V, -20 C to 1.058 at ss, 1.62 V, -20 C, so it is lost or gained at the phase changes of the ramp and it follows the supply and the speed of the switches.
+
+The ramp split into its four steady slopes and the jumps at the start and the two chops (fitted lines extrapolated to each edge, in units of V_th/2):
+
+| Corner | Start | First chop | Second chop | Sum of jumps | Precharge |
+|---|---|---|---|---|---|
+| tt | +0.124 | +0.095 | -0.237 | -0.018 | -0.998 |
+| slow | +0.082 | +0.067 | -0.245 | -0.096 | -0.977 |
+| fast | +0.146 | +0.106 | -0.246 | +0.006 | -0.999 |
+| ss, 1.62 V, -20 C, low | +0.094 | +0.086 | -0.277 | -0.098 | -0.998 |
+| ff, 1.98 V, -20 C, high | +0.132 | +0.100 | -0.209 | +0.023 | -0.998 |
+
+A probe of the replica's nodes at slow (0.2 ns steps) gave three causes:
+
+- The input chopper's minimum switches (0.42/0.84 um) left the gates about 10 ns behind each phase change at ss, 1.62 V, -20 C, against about 3 ns at fast, and each change integrated the old sign for that long. At the start the falling PRE edge also pulled rin_p down 60 to 80 mV through 12.6 fF of drawn wiring (rin_n has no such neighbour), and the weak input short did not restore it before phase a began.
+- The output switches (2/4 um) dropped about 18 mV differential at slow with the ramp current through them. The cell's own output capacitance, about 0.15 of the plates' (the jumps' ratio to the voltage they flip), is flipped at each chop with that drop on it, so a ramp loses about five times the drop times that share, some 2.5% at slow and under 1% at fast.
+- The precharge left the plates 2.3% short of -V_th/2 at slow, which pulled the other way.
+
+Each step below was run at all seven corners; the column is the trim against tt:
+
+| Corner | Previous landing | Input chopper 2/4 um | Output chopper and precharge 8/16 um | Ratio 6, C_rep a third larger | Phase gates and input short stronger |
+|---|---|---|---|---|---|
+| slow | +3.06% | +1.95% | +0.62% | +0.78% | +0.58% |
+| fast | +0.17% | +0.78% | +1.33% | +0.57% | +0.55% |
+| ss, 1.62 V, -20 C, low | +5.65% | +4.37% | +2.94% | +1.96% | +1.46% |
+| ff, 1.62 V, 85 C, low | +2.84% | +2.88% | +2.94% | +1.44% | +1.23% |
+| ff, 1.98 V, -20 C, high | -2.91% | -2.28% | -1.97% | -1.27% | -1.03% |
+| ss, 1.98 V, 85 C, low | +1.20% | +1.33% | +1.59% | +0.77% | +0.61% |
+
+The fourth step takes the threshold to input ratio from 8 to 6 (one string unit less at each end), so C_rep grows by a third at the same trip. The cell's output capacitance then falls from 0.15 to 0.11 of the plates', and the replica's fixed capacitance to a share nearer a node's: cap_filter/cap_slope moves by +0.45% and -0.6% with the MIM corner, against about ±1% before.
+
+Tried and not kept, each at the seven corners:
+
+- Half the threshold and input (string units of 10.35 um): the terms stayed within 0.8% of where they were, so they come from charges that scale with the swing and not from the cell's headroom.
+- The cell's outputs held on the plates in phase a through the precharge, with a decode of its own for the output switches: the jump at the start went to zero, but the terms moved by 0.5% at most (-1.95% to +2.96% against -1.97% to +2.94%), and the cutoff moved up by 5%, because the start jump no longer helped the ramp.
+
+The last step sized the phase gates (NAND, NOR3 and inverters) for the wide switches and made the input short 4/8 um.
+A probe at slow after the fourth step showed that the non-overlap gap at a chop had grown to about 4 ns at slow against 1.5 ns at fast, because the gates now drove switches four times wider.
+In the gap the cell's current charges its own output, and the chop then flips that charge, so each gap costs about twice the charge it carries.
+The input short also held the gates only weakly while the PRE edge coupled into rin_p (-31 mV for 5 ns at slow).
+
+The landed design (C_rep at halves of 60 and 59 units):
+
+| Corner | fc at the trip (kHz) | cap_eff / MIM | cap_slope / MIM | cap_filter / MIM | Trim against tt |
+|---|---|---|---|---|---|
+| tt | 1008.2 | 1.248 | 1.269 | 1.182 | 0 |
+| slow | 1013.8 | 1.229 | 1.239 | 1.158 | +0.58% |
+| fast | 1013.4 | 1.284 | 1.309 | 1.209 | +0.55% |
+| ss, 1.62 V, -20 C, res and cap low | 1023.0 | 1.293 | 1.302 | 1.207 | +1.46% |
+| ff, 1.62 V, 85 C, res and cap low | 1021.4 | 1.302 | 1.310 | 1.218 | +1.23% |
+| ff, 1.98 V, -20 C, res and cap high | 997.5 | 1.213 | 1.241 | 1.161 | -1.03% |
+| ss, 1.98 V, 85 C, res and cap low | 1014.2 | 1.282 | 1.304 | 1.207 | +0.61% |
+
+The MIM array is now a third larger, so the ratios per MIM are lower than in the first table.
+What is left is about ±0.6% of composition with the MIM corner (cap_filter/cap_slope), and cap_eff/cap_slope, which runs from 0.978 (ff, 1.98 V, -20 C, high) to 0.994 (ff, 1.62 V, 85 C, low) against 0.983 at tt: the phase changes still lose a little more at 1.62 V than at 1.98 V.
+The cell's slope also falls by 4.6% over the ramp at ff, 1.62 V, 85 C (output resistance), against 1.2% or less elsewhere.
+
+Supply term after the mend
+--------------------------
+
+The same bench at tt and at fast (ff, 85 C, res and cap low) with the supply at both ends, `--at vdd=1.62,1.98`:
+
+| Corner | fc at the trip, 1.62 V (kHz) | 1.98 V (kHz) | Change |
+|---|---|---|---|
+| tt | 1012.9 | 1004.8 | -0.80% |
+| fast | 1021.4 | 1013.4 | -0.78% |
+
+Bench ``replica_trip`` (schematic, `signoff sim signoff/croleap.toml replica_trip --corner C --at vdd=1.62,1.98`): the Gm at the trip falls by 0.63% at tt (42.97 to 42.70 uS), 0.97% at slow (49.27 to 48.79 uS) and 0.94% at fast (37.58 to 37.22 uS), against 1.8%, 2.8% and 2.2% before the mend.
+Bench ``trim`` at tt on nominal devices, `--at vdd=1.62,1.98`: 1002.4 kHz at code 16 and 992.0 kHz at code 14 (-1.04%), which carries the quantisation of one run at each end, since the unit Gm at a held code rises about 3% over the same supplies.
+
+Crossings after the mend
+------------------------
+
+`signoff sim signoff/review/crossings.toml trim --corner C --samples 8 --at temp=T -j 2`, each crossing at its own temperature, on the core of this landing (the fourth crossing, ss, 1.98 V, 85 C with res and cap low, was added to the configuration):
+
+| Crossing | Codes | fc_high (kHz) | Median (kHz) | fc_low (kHz) | dc_gain (dB) |
+|---|---|---|---|---|---|
+| ss, 1.62 V, -20 C, res and cap low | 5 to 8 | 1002.2 to 1024.0 | 1016.4 | 505.2 to 516.2 | -0.281 to -0.042 |
+| ff, 1.62 V, 85 C, res and cap low | 16 to 18 | 992.1 to 1026.1 | 1006.8 | 498.1 to 515.1 | -0.296 to -0.222 |
+| ff, 1.98 V, -20 C, res and cap high | 12 to 16 | 973.8 to 1001.9 | 989.5 | 486.0 to 499.9 | -0.171 to +0.004 |
+| ss, 1.98 V, 85 C, res and cap low | 14 to 17 | 1000.2 to 1019.0 | 1009.8 | 503.3 to 512.6 | -0.177 to -0.044 |
+
+All 32 runs lie within ±4% in both ranges (960 to 1040 kHz and 480 to 520 kHz), and no search ends within two codes of a rail.
+An earlier launch, on a design before the last step of section Corner term at its cause, ran each crossing at both temperature ends, because the trim rows carry both. It was stopped, and it is not counted here.
+
+
+Trim at the corners after the mend
+----------------------------------
+
+The 48 trim runs of the CI run of this landing, extracted core, bench ``trim`` of `signoff run signoff/croleap.toml`:
+
+| Corner | Codes | Median (kHz) | fc_high (kHz) | fc_low (kHz) |
+|---|---|---|---|---|
+| tt, -20 C | 8 to 11 | 994.3 | 974.3 to 1006.8 | 488.3 to 504.4 |
+| tt, 85 C | 19 to 22 | 999.2 | 985.7 to 1009.6 | 492.8 to 504.7 |
+| slow, -20 C | 14 to 17 | 1001.0 | 992.1 to 1018.1 | 494.9 to 507.9 |
+| slow, 85 C | 26 to 28 | 1001.8 | 991.1 to 1017.4 | 493.0 to 506.4 |
+| fast, -20 C | 3 to 6 | 1001.1 | 982.1 to 1009.3 | 494.4 to 507.8 |
+| fast, 85 C | 14 to 17 | 1007.5 | 996.8 to 1014.7 | 500.5 to 509.2 |
+
+All 48 runs lie within ±4% in both ranges, the medians within -0.6% and +0.8%, and no search ends within two codes of a rail.
+The low range sits at 0.5005 of the high range (median over the runs).
+Each sample's deviation from the median of its corner and temperature, averaged over its six runs, is -0.06%, -0.20%, +0.06%, -0.23%, -0.83%, +0.70%, -0.08% and +0.60% for samples 1 to 8, 0.48% sigma.
+
 Records from the model
 ----------------------
 
-`make model-records`, with the Verilog-A model's parameters from bench ``model`` (trim, block runs and the extracted core's netlist) at each corner, nominal devices.
+`make model-records MODEL_JOBS=5`, with the Verilog-A model's parameters from bench ``model`` (trim, block runs and the extracted core's netlist) at each corner, nominal devices, on the core of this landing.
 Bench ``model`` at each corner:
 
 | Corner | Code | Model (kHz) | Transistors (kHz) | Error | Low range error |
 |---|---|---|---|---|---|
-| tt | 12 | 978.36 | 982.51 | 0.42% | 0.30% |
-| slow | 16 | 1043.78 | 1047.94 | 0.40% | 0.28% |
-| fast | 12 | 980.70 | 985.17 | 0.45% | 0.33% |
+| tt | 15 | 996.21 | 1000.47 | 0.43% | 0.31% |
+| slow | 16 | 1000.43 | 1004.07 | 0.36% | 0.31% |
+| fast | 15 | 996.06 | 1000.45 | 0.44% | 0.28% |
 
-The first version of the bench took the cell's Gm and the bank switches from the schematic and was about 1.2% off. The kit bins the drawn 5 um fingers apart from an 80 um device, and the drawn switches share their diffusions, so the bench now cuts one cell (gl2) and the switches out of the extracted core.
+The first version of the bench took the cell's Gm and the bank switches from the schematic and was about 1.2% off. The kit bins the drawn fingers apart from an 80 um device, and the drawn switches share their diffusions, so the bench cuts one cell (gl2) and the switches out of the extracted core.
+The model's Gm law counts the DAC's units (53 for the offset, steps of 4, 6, 9 and 16 in the four segments). The first run after the DAC change still counted the previous landing's 63 and 13, and the fit through codes 16 and 0 failed with a negative resistance, so the law in croleap_meas/model.py and model/croleap.va was brought to the DAC.
 
-Cutoff against code (model, high range): 736.9 to 1463.8 kHz at tt, 710.9 to 1477.7 kHz at slow and 738.7 to 1466.7 kHz at fast for codes 0 to 31; the low range is 0.502 to 0.505 of the high range.
-Codes away from the trim code rely on the two-point fit of the Gm law, which gives 34.4 uS at code 0 where a block run gives 33.4 uS.
+Cutoff against code (model, high range): 670.4 to 1477.5 kHz at tt, 637.8 to 1521.6 kHz at slow and 671.2 to 1474.3 kHz at fast for codes 0 to 31; the low range is 0.499 to 0.503 of the high range.
+Codes away from the trim code rely on the two-point fit of the Gm law through the trim code and the far end of the range.
 
-Group delay at tt and code 12 (model): 326.5 ns at low frequency and 449.8 ns at its peak at 803 kHz in the high range, 644.1 ns and 880.3 ns at 403 kHz in the low range.
+Group delay at tt and code 15 (model): 321.2 ns at low frequency and 443.2 ns at its peak at 813 kHz in the high range, 637.6 ns and 874.0 ns at 407 kHz in the low range.
 
-Drift after a trim (model, tt, code 12 found at 27 C held while the block runs follow the temperature):
+Drift after a trim (tt, code 15 found at 27 C held while the block runs follow the temperature), model and extracted core from the same runs:
 
-| Temperature | fc_high (kHz) | Against 27 C | Transistors (kHz) |
-|---|---|---|---|
-| -20 C | 1115.6 | +13.9% | 1120.1 |
-| 0 C | 1053.4 | +7.5% | 1057.7 |
-| 27 C | 979.5 | 0 | 982.5 |
-| 50 C | 924.1 | -5.7% | 926.9 |
-| 85 C | 850.8 | -13.1% | 853.5 |
+| Temperature | Model (kHz) | Extracted core (kHz) | Against 27 C (extracted) | Low range, extracted (kHz) |
+|---|---|---|---|---|
+| -20 C | 1134.5 | 1139.0 | +13.8% | 570.3 |
+| 0 C | 1071.2 | 1075.3 | +7.5% | 538.3 |
+| 27 C | 996.2 | 1000.5 | 0 | 500.6 |
+| 50 C | 939.5 | 943.5 | -5.7% | 472.0 |
+| 85 C | 863.4 | 866.7 | -13.4% | 433.6 |
 
-The low range follows within 0.1%, and the model stays within 0.45% of the transistors over the whole span.
+The low range follows within 0.1%, and the model stays within 0.43% of the extracted core over the whole span.
 
 Crossings on the fixed-seed samples, extracted core
 ---------------------------------------------------
@@ -611,11 +747,23 @@ With the four-period integration of this landing, `signoff sim signoff/review/cr
 
 At ss the spread is narrower than before (10.4 kHz sigma), but the whole crossing sits about 2.5% above slow, -20 C (median 1027.8 kHz), so the corner term alone takes it out of the window. At ff, 1.62 V, 85 C the crossing sits about 2% above fast, 85 C (median 1003.8 kHz), which is the supply term. Neither is mended.
 
+Trim at the corners during the mend
+-----------------------------------
+
+`signoff sim signoff/croleap.toml trim --corner C --samples 8 --at temp=-20,85`, the 48 runs of the trim rows, on two designs between the steps of section Corner term at its cause; the landed design's runs are those of the CI run.
+
+| Design | Corner medians (kHz) | fc_high (kHz) | fc_low (kHz) | Codes |
+|---|---|---|---|---|
+| ratio 6, C_rep 60 and 59 units, phase gates as before | 1002.2 to 1010.0 | 983.6 to 1035.1 | 494.0 to 523.6 | 3 to 28 |
+| the last step, C_rep 59 and 59 units, banks one unit larger | 984.0 to 995.5 | 966.2 to 1018.1 | 484.2 to 508.3 | 3 to 28 |
+
+The first put fast, -20 C, sample 7 at 523.6 kHz in the low range, over the ±4% line, because the low range sat 0.6% above half the high range; each node's bank gained one unit a half, which brought the ratio to 0.500.
+The second sat 1% low, and C_rep went back to 60 and 59 units, which moves the trim by about +0.75%.
+Each sample's deviation from its corner's median, averaged over its six runs, was -0.80% to +1.00% in the second, 0.69% sigma; the draws differ from the previous landing's, because the bias string and the replica's switches changed.
+
 Runs not made
 -------------
 
-- At the three locked corners the fixed-seed samples of the trim were run only in CI, apart from the first cut of the four-period integration at slow, -20 C (section Replica offset and the chop).
-- Make target `review-runs` was not rerun after the last change to the DAC unit, nor after the change to the four-period integration. Of its runs, only ``replica_trip`` was run again, at tt, slow and fast and at both supply ends (section Replica offset and the chop).
-- The crossing ff, 1.98 V, -20 C with the passives high was not run with the four-period integration.
-- None of the crossings was run on the core of this landing (10 um fingers, node arrays one unit a half larger, DAC branches as single instances). Their tables above come from the previous landing's core.
-- `make model-records` was not run again on the core of this landing, so the model's records above (cutoff against code, group delay, drift) are the previous landing's.
+- At the three locked corners the fixed-seed samples of the landed design were run only in CI.
+- Make target `review-runs` was not rerun after this landing's changes to the DAC and the replica. Of its runs, only ``replica_trip`` was run again, at tt, slow and fast and at both supply ends (section Supply term after the mend).
+- The picture of Gm against code and its table in the datasheet (bench ``gm_code``) and the picture of one search (bench ``trim_record``) were made before this landing's DAC and replica changes and were not made again.

@@ -16,7 +16,7 @@ The core (the Gm cells with their common-mode amplifiers, the replica with its c
                      |                 |                 |
       gt1: N1 -> N1 (-)  gl1: NL -> N1 (-)  gl3: N3 -> NL (-)  gt3: N3 -> N3 (-)
 
- IREF, VREF -> bias -> vbn, vbp, vs_rep, taps at +-12.5 mV and +-100 mV
+ IREF, VREF -> bias -> vbn, vbp, vs_rep, taps at +-12.4 mV and +-74 mV
  taps -> replica Gm and C_rep -> StrongARM -> croleap_trim (SAR) -> TRIM[4:0] -> trim_dac -> vtune (every cell)
  RANGE -> cap banks (the low range adds an equal bank to every node)
 ```
@@ -35,33 +35,33 @@ The core (the Gm cells with their common-mode amplifiers, the replica with its c
 
 The figures below come from the CI run of this landing (`make test` on a clean clone, `signoff run signoff/croleap.toml`), at the corners tt (1.80 V, 27 C), slow (ss, 1.62 V, -20 C, res and cap high) and fast (ff, 1.98 V, 85 C, res and cap low).
 The trim rows (fc_high, fc_low, dc_gain, atten_3fc) ran at each corner at -20 C and 85 C on eight fixed-seed mismatch samples, 48 runs in all, and the loop rows at each corner at both temperature ends.
-Figures marked extracted come from the drawn core's extracted netlist (capacitance only), with the comparator, DAC, bias and logic boundary as schematic; figures marked schematic come from the transistor-level schematic, whose drawn cells no longer carry wire estimates.
+Figures marked extracted come from the drawn core's extracted netlist (capacitance only), with the comparator, DAC, bias and logic boundary as schematic; figures marked schematic come from the transistor-level schematic, whose drawn cells carry no wire estimates.
 The model rows compare the Verilog-A model (model/croleap.va), with its parameters from block runs at the same corner, against the extracted core. The logic rows come from RTL benches and the routed logic.
 The run's spec/values.csv labels every figure schematic, because a configuration of kind models does not know which netlist a command bench includes; the benches marked extracted print core_extracted = 1 in each run's log.
 The range gives the least and greatest value over the runs of the row.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
-| fc_high, -3 dB cutoff, high range | 950 to 1050 kHz | 965.4 to 1039.3 kHz | slow, -20 C, sample 8 | met on 48 of 48 runs (extracted) |
-| fc_low, -3 dB cutoff, low range | 475 to 525 kHz | 485.3 to 521.0 kHz | slow, -20 C, sample 8 | met on 48 of 48 runs (extracted) |
-| dc_gain, DC differential gain | -1 to +1 dB | -0.212 to +0.059 dB | fast, -20 C, sample 7 | met (extracted) |
-| atten_3fc, attenuation at 3 fc | at least 26 dB | 28.51 to 28.93 dB | slow, 85 C, sample 4 | met (extracted) |
-| hd3, 200 mVpp at 100 kHz, worse range | at most -40 dBc | -54.96 to -49.77 dBc | fast | met (extracted) |
-| hd3_stretch | at most -46 dBc | -49.77 dBc | fast | met (extracted, gates nothing) |
-| noise, input-referred, 10 kHz to 1 MHz | at most 200 uVrms | 108.4 to 141.4 uVrms | fast | met (extracted, estimate from .noise) |
-| noise_stretch | at most 140 uVrms | 141.4 uVrms | fast | missed (extracted, stretch, gates nothing) |
-| idd, supply current at tt | at most 1.4 mA | 0.669 mA | tt | met (schematic, from a transient) |
-| function_tt, gain at 1 MHz against 100 kHz | -3.73 to -2.42 dB | -3.539 dB | tt | met (schematic) |
-| function, the same at every corner | -3.73 to -2.42 dB | -3.610 to -3.539 dB | slow | met (schematic) |
+| fc_high, -3 dB cutoff, high range | 950 to 1050 kHz | 974.3 to 1018.1 kHz | tt, -20 C, sample 5 | met on 48 of 48 runs (extracted) |
+| fc_low, -3 dB cutoff, low range | 475 to 525 kHz | 488.3 to 509.2 kHz | tt, -20 C, sample 5 | met on 48 of 48 runs (extracted) |
+| dc_gain, DC differential gain | -1 to +1 dB | -0.245 to +0.009 dB | fast, -20 C, sample 6 | met (extracted) |
+| atten_3fc, attenuation at 3 fc | at least 26 dB | 28.48 to 28.88 dB | slow, -20 C, sample 6 | met (extracted) |
+| hd3, 200 mVpp at 100 kHz, worse range | at most -40 dBc | -53.97 to -50.10 dBc | fast | met (extracted) |
+| hd3_stretch | at most -46 dBc | -50.10 dBc | fast | met (extracted, gates nothing) |
+| noise, input-referred, 10 kHz to 1 MHz | at most 200 uVrms | 110.4 to 139.9 uVrms | fast | met (extracted, estimate from .noise) |
+| noise_stretch | at most 140 uVrms | 139.9 uVrms | fast | met (extracted, stretch, gates nothing) |
+| idd, supply current at tt | at most 1.4 mA | 0.670 mA | tt | met (schematic, from a transient) |
+| function_tt, gain at 1 MHz against 100 kHz | -3.73 to -2.42 dB | -3.026 dB | tt | met (schematic) |
+| function, the same at every corner | -3.73 to -2.42 dB | -3.169 to -3.026 dB | fast | met (schematic) |
 | cmfb_pm, common-mode loop on N1 | at least 45 degrees | 76.21 to 79.98 degrees | fast | met (schematic) |
-| startup, common-mode error 5 us after the ramp | 0 to 50 mV | 1.54 to 1.61 mV | fast | met (schematic) |
+| startup, common-mode error 5 us after the ramp | 0 to 50 mV | 1.55 to 1.61 mV | tt | met (schematic) |
 | cmfb_pm_nl, cmfb_pm_n3 (project rows) | at least 45 degrees | 61.7 to 69.6 degrees | fast, -20 C | met (schematic) |
-| cmfb_pm_replica_integrate, cmfb_pm_replica_short (project rows) | at least 45 degrees | 49.2 to 61.0 degrees | fast, -20 C | met (schematic) |
-| bias_follower_pm (project row) | at least 45 degrees | 64.7 to 71.3 degrees | fast, -20 C | met (schematic) |
-| bank_switch (project row) | at most 200 Ohm | 36.9 to 182.4 Ohm | slow, -20 C | met (schematic) |
-| dc_gain_cm_high / dc_gain_cm_low, input at VREF ± 10 mV (project rows) | -1 to +1 dB | -0.424 / +0.285 dB | tt | met (extracted) |
-| fc_duty45 / fc_duty55, trim at 45% and 55% duty (project rows) | 950 to 1050 kHz | 980.2 to 987.5 kHz, the same code at both duty cycles | tt, 2 samples | met (extracted) |
-| model_fc, model against transistors, high range | 0 to 3% | 0.37 to 0.44% | fast | met (model against extracted) |
+| cmfb_pm_replica_integrate, cmfb_pm_replica_short (project rows) | at least 45 degrees | 49.1 to 60.9 degrees | fast, -20 C | met (schematic) |
+| bias_follower_pm (project row) | at least 45 degrees | 64.4 to 71.5 degrees | fast, -20 C | met (schematic) |
+| bank_switch (project row) | at most 200 Ohm | 37.0 to 182.5 Ohm | slow, -20 C | met (schematic) |
+| dc_gain_cm_high / dc_gain_cm_low, input at VREF ± 10 mV (project rows) | -1 to +1 dB | -0.419 / +0.282 dB | tt | met (extracted) |
+| fc_duty45 / fc_duty55, trim at 45% and 55% duty (project rows) | 950 to 1050 kHz | 983.8 to 999.5 kHz, the same code at both duty cycles | tt, 2 samples | met (extracted) |
+| model_fc, model against transistors, high range | 0 to 3% | 0.36 to 0.44% | fast | met (model against extracted) |
 | model_cl_c1, CL/C1 that the model reads, code 16 (project row) | 1.89 to 2.05 | 1.932 to 1.972 | fast | met (extracted) |
 | logic_bench, failed checks of the closed-loop logic bench | 0 | 0 | | met (RTL, Verilator) |
 | logic_reset, unknown outputs after CAL | 0 | 0 | | met (RTL, Icarus) |
@@ -69,20 +69,30 @@ The range gives the least and greatest value over the runs of the row.
 | flow_setup_slow / flow_setup_fast | at least 0 ns | 9.80 / 9.91 ns | slow | met (routed logic, 5% derate) |
 | flow_hold_slow / flow_hold_fast | at least 0 ns | 0.397 / 0.111 ns | fast | met (routed logic, 5% derate) |
 
-All 48 trim runs lie inside both windows, 1.0% below the top of the fc_high window and 1.6% above its bottom. The medians of the corners run from 980.0 kHz (fast, -20 C) to 1009.3 kHz (slow, -20 C), so the corner term of about 2.4% between tt and slow, -20 C is still there.
-This landing made the trim run four to five times faster (see the CI time below). Its DAC and layout changes drew a new set of fixed-seed samples, on which slow, -20 C, sample 8 first landed at 1050.3 kHz, so each node array gained one unit a half, which lowers both trimmed cutoffs by about 1% (design failures, section Cutoff over the window on the new draws). The corner medians therefore lie 1.35 to 2.0% below the previous landing's (run log, section Trim at the corners after the run-time changes).
-The random term that follows each sample through the corners is about 0.83% (sigma) of the cutoff on the new draws, against 0.55% on the previous landing's, which eight samples cannot tell apart. The four-period integration (straight, chopped, chopped, straight) had brought it down from 1.6% (design failures, section Cutoff high at slow, -20 C; run log, section Replica offset and the chop).
-The corner term has a supply part (the Gm at which the replica trips falls 1.8 to 2.8% from 1.62 to 1.98 V, bench replica_trip, schematic) and a part of the replica against the filter's nodes. Neither is mended, and both are listed in signoff/pending.
-At fast, -20 C two of the eight searches end at code 0 (code_at_rail = 1), at 972.0 and 994.6 kHz.
-Outside CI, on the previous landing's extracted core (run log, section Crossings on the fixed-seed samples), the crossing ss, 1.62 V, -20 C with res and cap low misses fc_high on 6 of its 8 samples (up to 1070.6 kHz) and fc_low on 7, and ff, 1.62 V, 85 C with res and cap low misses fc_low on one (526.3 kHz). Both come from the corner term, and both are listed in signoff/pending.
-The comparator's random offset is 1.92 mV at 3 sigma over 16 fixed-seed samples at tt (bench strongarm, schematic, outside CI; run log, section Comparator offset), against a budget line of 2 mV, and its kickback is 0.061 mV or less at every corner and at 1.62 V.
+All 48 trim runs lie within ±4% in both ranges (fc_high -2.6% to +1.8%), and the medians of the corners run from 994.3 kHz (tt, -20 C) to 1007.5 kHz (fast, 85 C), within -0.6% and +0.8%.
+The searches end at codes 3 to 28, so none comes within two codes of a rail (code_at_rail = 0 in every run).
+The random term that follows each sample through the corners is 0.48% (sigma) on this landing's draws, against the budget line of ±0.5% at 3 sigma, and signoff/pending keeps it.
+
+The corner and supply terms of the previous landing (slow, -20 C about 2.5% above tt, and about -3% from 1.62 V to 1.98 V) were found in the replica's phase changes and mended there (design failures, section Corner and supply terms in the replica's phase changes; run log, section Corner term at its cause):
+
+- the input chopper and its short are wider, so the gates follow a chop and hold against the PRE edge;
+- the output chopper and the precharge switches are 8/16 um, and the phase gates are sized for them;
+- the threshold is six times the input instead of eight, with C_rep a third larger.
+
+The cutoff at the replica's continuous trip now moves by -0.8% from 1.62 V to 1.98 V at tt and at ff, 85 C.
+At the seven corners and crossings of bench corner_term (extracted core, nominal devices) it lies within -1.0% and +1.5% of tt.
+Outside CI, the four crossings (ss, 1.62 V, -20 C and ss, 1.98 V, 85 C with res and cap low; ff, 1.62 V, 85 C with res and cap low; ff, 1.98 V, -20 C with res and cap high) on the eight fixed-seed samples, 32 runs on the extracted core, give fc_high from 973.8 to 1026.1 kHz and fc_low from 486.0 to 516.2 kHz, all within ±4%, with codes 5 to 18 (run log, section Crossings after the mend).
+
+The output spur at CLK after the trim with no input (bench system, schematic, ideal supply) is below 2 nV at the output and 15 nV referred to the input on eight fixed-seed samples at tt outside CI, and 0.1 uV in the output common mode. In the CI run's nominal circuit the differential spur is below 1 nV, because a symmetric circuit cancels it.
+With the code held after a trim at tt, 27 C, the cutoff is 1139.0 kHz at -20 C and 866.7 kHz at 85 C on the extracted core, and the model follows within 0.43% (datasheet, section When to trim).
+The comparator's random offset is 1.92 mV at 3 sigma over 16 fixed-seed samples at tt (bench strongarm, schematic, outside CI; run log, section Comparator offset), which is now 0.65% of the 297 mV ramp at 3 sigma, and its kickback is 0.061 mV or less at every corner and at 1.62 V.
 The Verilog-A model is 0.4% low at every corner, because it takes its node capacitances from the netlist and counts wiring to cell-internal nets as to ground.
 The noise figure is an estimate from .noise at the held code, because ngspice has no periodic noise analysis.
 The HD3 tone runs hold CLK low once TRIM holds.
-The rows function_tt and function run the whole circuit on the schematic core, which trims about 5% lower than the extracted core because the schematic of the drawn cells carries none of their wiring, so they sit near the lower edge of their window (-3.610 dB at slow against -3.73 dB).
+The rows function_tt and function run the whole circuit on the schematic core, which now trims within about 1% of the extracted core.
 
 The core is drawn by layout/croleap_core.py and checked by `signoff run signoff/croleap_core.toml`: DRC in KLayout and Magic, LVS in Magic and Netgen, and capacitance extraction, with a row on the extracted core's output common mode.
-Its area is 167,264 um2 (about 482 by 347 um), from the same CI run. The cells' NMOS (input pairs, cascodes and tails) and the banks' PMOS switches are drawn as fingers of up to 10 um, and the rest of up to 5 um.
+Its area is 169,560 um2, from the same CI run, against a goal of 170,000 um2. The cells' NMOS (input pairs, cascodes and tails) and the banks' PMOS switches are drawn as fingers of up to 10 um, and the rest of up to 5 um.
 
 ![Drawn core](doc/layout.png)
 
@@ -99,14 +109,12 @@ Four planted faults, each a patch in tests/faults/ applied to a copy, were caugh
 
 The datasheet is doc/datasheet.rst. Runs made outside CI, with their commands, are in the run log, the review findings with the run that covers each are in the design review, and the design failures are in their own notes, all under doc/.
 
-Both configurations ended SIGNOFF PASS in that run: croleap.toml with all 30 items of its spec check and its three planted faults, and croleap_core.toml with DRC, LVS, extraction, its row and its fault. The only locked row that is missed is the stretch goal noise_stretch, which gates nothing.
-signoff/pending, which CI prints, keeps the project's own open items: the trim at two crossings, the corner, supply and random terms of the trim, and the CI time.
-On a clean clone (commit 62f1ef0) with an empty HOME, .ci/run ended with exit 0 and printed a wall time of 1,633 s on 8 cores, within the aim of 1,800 s; the previous landing's took 8,169 s. The run before it, on commit df3d41f with the same circuits and benches, printed 1,703 s and gave the same figures.
-A third run, on commit a0f5a7f, gave the same figures too, but took 1,958 s, because the machine ran about a fifth slower then (215 s a trim run on average, and two ngspice runs outside CI shared its last four minutes). The 30-minute aim is therefore met only with little margin, and signoff/pending keeps it as row ci_time.
-The rows of croleap.toml took 1,586 s with their three planted faults (38 s), and croleap_core.toml 28 s.
-Of the 11,800 core-seconds of ngspice runs that `make bench-times` lists, the 48 trim runs took 8,419 (175 s each on average, 195 s at most, with eight in parallel) and the other 15 searches, in benches hd3, noise, model and the duty and common-mode rows, most of the rest.
-A trim run is thus over the aim of 2 minutes with eight in parallel. An earlier CI run of this landing (commit 8d01280, with a 20 ns step limit and the previous node arrays) averaged 138 s a trim run although its search took more time points, so this figure moves with the machine's speed by a quarter or more.
-By its core-seconds, the run would take about four times as long on 2 cores, 6,500 to 7,800 s against the 7,200 s after which a landing is refused.
+Both configurations ended SIGNOFF PASS in that run: croleap.toml with all 30 items of its spec check and its three planted faults, and croleap_core.toml with DRC, LVS, extraction, its row and its fault. Every locked row is met, the stretch goals included.
+signoff/pending, which CI prints, keeps the project's own open items: the random term of the trim against its budget line, the run time of a trim run against its aim, and the I/Q variant, which is not built yet.
+On a clean clone of commit b4d77b8, the last that changed a circuit or bench, with an empty HOME, .ci/run ended with exit 0 and printed a wall time of 1,217 s on 8 cores, within the aim of 1,800 s.
+croleap.toml took 1,171 s with its three planted faults (39 s), and croleap_core.toml 31 s.
+Of the 8,563 core-seconds of ngspice runs that `make bench-times` lists, the 48 trim runs took 127 s each on average (161 s at most) with eight in parallel, a little over the aim of 2 minutes. An earlier run of the same circuits (commit 90d7712, in which the logic rows gave no value because the logic bench still counted the previous DAC) averaged 112 s, so the figure moves with the machine.
+By its core-seconds the run would take about 4,300 s on 2 cores, plus the build, within the 7,200 s after which a landing is refused.
 The run log (section Trim run time, extracted core) gives the profile of one search and what each change did.
 
 ## Pins
@@ -148,6 +156,8 @@ An input common mode outside VREF ± 10 mV moves the DC gain (about 0.3 dB at ±
 `make model-records` takes the Verilog-A model's parameters from bench `model` at each corner and writes the records that are too long for CI into build/review/model: cutoff against code, group delay and the drift after a trim.
 
 `make gm-code-plot`, `make trim-search-plot`, `make layout-plot` and `make model-plots` remake the datasheet's pictures.
+
+`signoff sim signoff/review/crossings.toml corner_term --corner C` gives the cutoff at the replica's continuous trip on the extracted core at a locked corner or a crossing, with the replica's and the filter's effective capacitances, and `signoff sim signoff/review/crossings.toml trim --corner C --samples 8 --at temp=T` runs the trim at a crossing on the fixed-seed samples.
 
 `python3 cells/cap_arrays.py` writes the capacitor arrays (cells/cap_bank_n1.spice, cap_bank_nl.spice, cap_bank_n3.spice and crep_array.spice) from their unit counts.
 
