@@ -462,7 +462,7 @@ Clock
 CLK must run at 2.000 MHz with a duty cycle from 45% to 55%.
 The trimmed cutoff is proportional to the clock frequency, so a frequency error goes into fc one for one.
 The duty cycle has no first-order effect, because every part of the integration is a whole number of periods (rows fc_duty45 and fc_duty55 above).
-With CLK running after the trim and no input, the output carries a spur at 2 MHz of less than 2 nV differential and 0.1 uV in common mode, less than 15 nV referred to the input through the filter's 18 dB at 2 MHz (bench system, schematic with an ideal supply source and no package, eight fixed-seed samples at tt, outside CI). The nominal circuit of the CI run is symmetric and cancels the differential spur to below 1 nV.
+With CLK running after the trim and no input, the output carries a spur at 2 MHz of less than 2 nV differential and 0.1 uV in common mode, less than 15 nV referred to the input through the third-order Butterworth magnitude at 2 MHz for the measured cutoff, about 18 dB (bench system, schematic with an ideal supply source and no package, eight fixed-seed samples at tt, outside CI; run log, section Spur at CLK after the trim). The nominal circuit of the CI run is symmetric and cancels the differential spur to below 1 nV.
 
 Special cases
 -------------

@@ -271,3 +271,10 @@ The input chopper is now 2/4 um, the input short 4/8 um, the output chopper and 
 The larger C_rep lowers the share of the cell's output capacitance in it from 0.15 to 0.11, and brings the share of the replica's wiring and comparator load nearer to that of the cells and wires in a filter node.
 Over the seven corners and crossings of the bench the continuous trim went from -2.9% to +5.7% against tt to -1.0% to +1.5%. The supply term at tt is now -0.8% from 1.62 V to 1.98 V in the continuous trim, and the Gm at the trip (bench replica_trip, schematic) falls by 0.6% where it fell by 1.8%.
 Two changes were tried and not kept: half the threshold (no change, so the term does not come from the output swing) and the cell's outputs held on the plates through the precharge (it removed the jump at the start, but not the corner term).
+
+DAC law copied outside the DAC
+------------------------------
+
+After the DAC's offset went from 63 to 53 units and its top step from 13 to 16, bench ``model`` failed at code 16, because its two-point fit of the Gm law still counted the old units and gave a negative resistance. The first CI run then gave no value for the logic rows, because the logic bench's behavioural DAC and its check of the model's units_ref still held 143.
+The unit counts stand in croleap_meas/model.py, model/croleap.va and benches/logic/trim_analog.sv besides cells/trim_dac.spice, and all three now count 53 units and steps of 4, 6, 9 and 16, with 133 units at code 16.
+The test of dac_units and the logic bench's check of units_ref catch a copy that is left behind, but not the DAC netlist itself changing alone.

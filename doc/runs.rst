@@ -693,6 +693,20 @@ All 48 runs lie within ±4% in both ranges, the medians within -0.6% and +0.8%, 
 The low range sits at 0.5005 of the high range (median over the runs).
 Each sample's deviation from the median of its corner and temperature, averaged over its six runs, is -0.06%, -0.20%, +0.06%, -0.23%, -0.83%, +0.70%, -0.08% and +0.60% for samples 1 to 8, 0.48% sigma.
 
+Spur at CLK after the trim
+--------------------------
+
+`signoff sim signoff/croleap.toml system --corner tt --samples 8 -j 8`, schematic, the supply an ideal source with no package, CLK running after the trim and no input for eight CLK periods before the tones.
+Bench ``system`` refers the differential spur to the input through the third-order Butterworth magnitude at 2 MHz for the cutoff that its measured 1 MHz gain implies (about 18 dB).
+
+| Samples | Differential at the output (nV) | Referred to the input (nV) | Output common mode (uV) |
+|---|---|---|---|
+| nominal (the CI run's circuit) | 0.24 | 1.9 | 0.098 |
+| 8 fixed-seed samples | 0.28 to 1.78 | 2.2 to 14.8 | 0.095 to 0.107 |
+
+The nominal circuit is symmetric, so its differential spur is numerical residue, and only the samples give a figure.
+The figures are lock-in amplitudes (peak) over eight CLK periods.
+
 Records from the model
 ----------------------
 

@@ -83,7 +83,7 @@ The cutoff at the replica's continuous trip now moves by -0.8% from 1.62 V to 1.
 At the seven corners and crossings of bench corner_term (extracted core, nominal devices) it lies within -1.0% and +1.5% of tt.
 Outside CI, the four crossings (ss, 1.62 V, -20 C and ss, 1.98 V, 85 C with res and cap low; ff, 1.62 V, 85 C with res and cap low; ff, 1.98 V, -20 C with res and cap high) on the eight fixed-seed samples, 32 runs on the extracted core, give fc_high from 973.8 to 1026.1 kHz and fc_low from 486.0 to 516.2 kHz, all within ±4%, with codes 5 to 18 (run log, section Crossings after the mend).
 
-The output spur at CLK after the trim with no input (bench system, schematic, ideal supply) is below 2 nV at the output and 15 nV referred to the input on eight fixed-seed samples at tt outside CI, and 0.1 uV in the output common mode. In the CI run's nominal circuit the differential spur is below 1 nV, because a symmetric circuit cancels it.
+The output spur at CLK after the trim with no input (bench system, schematic, ideal supply) is below 2 nV at the output and 15 nV referred to the input on eight fixed-seed samples at tt outside CI, and 0.1 uV in the output common mode (run log, section Spur at CLK after the trim). In the CI run's nominal circuit the differential spur is below 1 nV, because a symmetric circuit cancels it.
 With the code held after a trim at tt, 27 C, the cutoff is 1139.0 kHz at -20 C and 866.7 kHz at 85 C on the extracted core, and the model follows within 0.43% (datasheet, section When to trim).
 The comparator's random offset is 1.92 mV at 3 sigma over 16 fixed-seed samples at tt (bench strongarm, schematic, outside CI; run log, section Comparator offset), which is now 0.65% of the 297 mV ramp at 3 sigma, and its kickback is 0.061 mV or less at every corner and at 1.62 V.
 The Verilog-A model is 0.4% low at every corner, because it takes its node capacitances from the netlist and counts wiring to cell-internal nets as to ground.
