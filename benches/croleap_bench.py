@@ -14,6 +14,8 @@ from croleap_meas.spice import figure, figures  # noqa: E402
 
 # cells above the leaf blocks that signoff supplies, lowest first
 UPPER_LEVELS = ["gm_cell", "replica", "croleap_core", "trim_logic", "croleap"]
+# the I/Q variant's levels, all schematic
+IQ_LEVELS = ["replica", "croleap_iq_core", "trim_logic", "croleap_iq"]
 # levels inside the drawn core, which the extracted netlist brings when a bench lists croleap_core
 DRAWN = ["replica", "croleap_core"]
 
@@ -52,11 +54,11 @@ class Run:
         self.drawn = self.core_supplied and re.search(r"^\s*x\S*\s.*\bsky130_fd_pr__", core.group(1), re.M | re.I) is not None
         print(f"core_extracted = {int(self.drawn)}")
 
-    def includes(self, logic=True, replaced=None):
+    def includes(self, logic=True, replaced=None, levels=UPPER_LEVELS):
         """The kit, the leaf blocks and the levels above; replaced maps a level to the text that stands for it."""
         replaced = replaced or {}
         lines = [f".include {self.header}", f".include {self.netlist}"]
-        for cell in UPPER_LEVELS:
+        for cell in levels:
             if cell == "trim_logic" and not logic:
                 continue
             if cell in DRAWN and self.core_supplied:
@@ -125,6 +127,47 @@ def stimulus(vdd, cal_release=3e-6, range_high=False, duty=0.5, input_cm_mv=0.0,
     clock: False holds CLK low, as it may be once TRIM holds.
     ramp: None for steady supplies, or (start, rise) in seconds for supply and references rising together.
     """
+    return f"""{supplies_and_controls(vdd, cal_release, range_high, duty, ramp, clock)}
+* MIXER MODEL
+* common mode taken from the VREF pin, 1 kOhm a side
+ecm mixer_cm 0 vref 0 1
+{mixer_model(drive, input_cm_mv)}
+
+* DUT
+xdut inp inn outp outn vref iref clk cal range trim0 trim1 trim2 trim3 trim4 vdd 0 croleap
+
+* LOADS
+coutp outp 0 0.5p
+coutn outn 0 0.5p
+{TRIM_LOADS}"""
+
+
+TRIM_LOADS = """ctrim0 trim0 0 1p
+ctrim1 trim1 0 1p
+ctrim2 trim2 0 1p
+ctrim3 trim3 0 1p
+ctrim4 trim4 0 1p
+"""
+
+
+def mixer_model(drive, input_cm_mv=0.0, suffix=""):
+    """Sources of one differential input, each side a chain of the drive's terms on the common mode, behind 1 kOhm."""
+    mixer = []
+    for side, sign in (("p", 0), ("n", 1)):
+        node = "mixer_cm"
+        parts = list(drive) or [("", "")]
+        for index, pair in enumerate(parts):
+            out = f"in{side}{suffix}_source" if index == len(parts) - 1 else f"in{side}{suffix}_tone{index}"
+            offset = f"dc {input_cm_mv / 1000:.6g} " if index == 0 else "dc 0 "
+            mixer.append(f"vin{side}{suffix}{index} {out} {node} {offset}{pair[sign]}")
+            node = out
+    mixer.append(f"rin{'p' + suffix} in{'p' + suffix}_source in{'p' + suffix} 1k")
+    mixer.append(f"rin{'n' + suffix} in{'n' + suffix}_source in{'n' + suffix} 1k")
+    return "\n".join(mixer)
+
+
+def supplies_and_controls(vdd, cal_release=3e-6, range_high=False, duty=0.5, ramp=None, clock=True):
+    """Supply, VREF, IREF, CLK, CAL and RANGE of the bench, as stimulus describes them."""
     high = 0.0 if not range_high else vdd
     if cal_release is None:
         cal = "vcal cal_level 0 0"
@@ -132,16 +175,6 @@ def stimulus(vdd, cal_release=3e-6, range_high=False, duty=0.5, input_cm_mv=0.0,
         cal = "vcal cal_level 0 1"
     else:
         cal = f"vcal cal_level 0 pwl(0 1 {cal_release:.6g} 1 {cal_release + 1e-9:.6g} 0)"
-    mixer = []
-    for side, sign in (("p", 0), ("n", 1)):
-        node = "mixer_cm"
-        parts = list(drive) or [("", "")]
-        for index, pair in enumerate(parts):
-            out = f"in{side}_source" if index == len(parts) - 1 else f"in{side}_tone{index}"
-            offset = f"dc {input_cm_mv / 1000:.6g} " if index == 0 else "dc 0 "
-            mixer.append(f"vin{side}{index} {out} {node} {offset}{pair[sign]}")
-            node = out
-    mixer = "\n".join(mixer)
     width = duty * CLOCK_PERIOD - 1e-9
     if ramp is None:
         supply = f"vsupply vdd 0 {vdd}"
@@ -173,25 +206,6 @@ bcal cal_source 0 v = v(cal_level) * v(vdd)
 rcal cal_source cal 50
 vrange range_source 0 {high}
 rrange range_source range 50
-
-* MIXER MODEL
-* common mode taken from the VREF pin, 1 kOhm a side
-ecm mixer_cm 0 vref 0 1
-{mixer}
-rinp inp_source inp 1k
-rinn inn_source inn 1k
-
-* DUT
-xdut inp inn outp outn vref iref clk cal range trim0 trim1 trim2 trim3 trim4 vdd 0 croleap
-
-* LOADS
-coutp outp 0 0.5p
-coutn outn 0 0.5p
-ctrim0 trim0 0 1p
-ctrim1 trim1 0 1p
-ctrim2 trim2 0 1p
-ctrim3 trim3 0 1p
-ctrim4 trim4 0 1p
 """
 
 

@@ -285,8 +285,7 @@ Review of the second-phase plan
 -------------------------------
 
 The plan for the second phase (the trim at every process crossing, a search fast enough for CI, and the I/Q variant) was given to one fresh reviewer with the specification, the whole plan and the landed design, who worked cases through it by reading and arithmetic only.
-This landing takes up the CI budget (PR5).
-PR1 to PR4 concern the I/Q variant, which is not built yet, and are entered here with it.
+PR5 is the CI budget. PR1 to PR4 concern the I/Q variant, which is built on its schematic and run at tt (configuration croleap_iq, bench ``iq``).
 
 .. list-table::
    :header-rows: 1
@@ -297,6 +296,26 @@ PR1 to PR4 concern the I/Q variant, which is not built yet, and are entered here
      - Severity
      - Fix
      - Test or run
+   * - PR1
+     - Mode 0, tt, 8 samples: each ladder's own mismatch is 0.67% sigma of cutoff, so I and Q on one vtune differ by about 0.95% sigma, 1.35 degrees and 0.12 dB sigma at fc, against 1 degree and 0.1 dB on every sample.
+     - high
+     - The I/Q target is stated at 3 sigma over the samples (0.3 dB, 3 degrees), which needs a per-ladder cutoff sigma of 0.5% or less, from a mismatch breakdown by device and larger dominant devices.
+     - Rows iq_gain_match and iq_phase_match (statistic 3sigma, 8 samples, tt). The phase row is met (1.96 degrees at 3 sigma); the gain row is missed at 0.58 dB and stands in signoff/pending with the split of its cause (run log, section I/Q variant at typical). The breakdown by device and the larger devices are not done, because a larger degeneration device raises the phase lead of PR2.
+   * - PR2
+     - The cells' phase lead, centred out on the low-pass cutoff by C_rep, moves the band-pass centre by about -1.4% and its bandwidth by -2.4%; moving the cross cells' inputs to VREF in mode 0 takes 1.1 to 1.5% of each node with them, so mode 0 trims 1.1 to 1.5% high.
+     - high
+     - Cross-cell inputs stay on their nodes in both modes; the phase lead nulled in the cell; what remains in a MODE-switched group of MIM units per node, centred in each mode.
+     - The cross cells keep their gates on the other ladder's nodes and are turned off through their bias (block cross_bias). The phase lead is not nulled in the cell (pending row iq_phase_lead). Centred on the schematic at tt instead: the mode-1 centre sat 2.8% (high range) and 1.2% (low range) above twice the mode-0 cutoff at a held code, and a mode-1 group of 2, 3 and 2 units a half on N1, NL and N3 brought centre and bandwidth within 1% of twice the mode-0 cutoff (run log, section I/Q variant at typical). Rows centre_high, centre_low, bandwidth_high and bandwidth_low at tt on 8 samples; the corners are pending (iq_corners).
+   * - PR3
+     - Mode 0, fast: biased cross cells with their inputs at VREF still add noise, 6, 6 and 4 unit cells on N1, NL and N3 instead of 4, 2 and 2, about 1.44 times the amplitude, over 200 uVrms at fast.
+     - medium
+     - Cross cells powered down in mode 0 with their inputs left on their nodes, a mode-0 noise row at the specification's limit, and loop and start-up rows in both modes.
+     - Rows noise_mode0 and noise_mode1, cmfb_pm_iq_n1, cmfb_pm_iq_nl and cmfb_pm_iq_n3 (each the worse of both modes), startup_iq (power-up in mode 0 and in mode 1) and mode_change_iq, at tt on 8 samples. The fast corner is pending (iq_corners).
+   * - PR4
+     - Reading OUT_I + j·OUT_Q gives 2H at +f and exactly zero at -f for a symmetric design, so image rejection could not fail; a single quadrature tone's cubic product falls at -3·f_IF, outside the band; noise referred to an unstated drive reads 2 times high or low.
+     - medium
+     - Wanted (V_I + j·V_Q)/2 at +f, direct image conj(V_I - j·V_Q)/2 and mirror (V_I + j·V_Q)/2 at -f, rejection against the larger; two-tone IM3 in band; noise referred to OUT_I under the +f drive; known-answer tests on an ideal complex ladder in both sign orders.
+     - croleap_meas/complex_response.py with tests/test_complex_response.py (ideal VCCS ladder pair in both sign orders: centre and bandwidth 2.0 fc, -36.1 dB direct image, the larger of direct image and mirror taken in both orders). Rows image_rejection, im3_mode1 and noise_mode1; im3_mode1 is missed and pending.
    * - PR5
      - 63 croleap searches at a 3-minute unloaded figure already take 24 of the 30 minutes, and a loaded search took 6 to 13 minutes, so the I/Q rows would not fit; the last landing's CI took 6,302 s against a limit of 7,200 s.
      - medium

@@ -278,3 +278,26 @@ DAC law copied outside the DAC
 After the DAC's offset went from 63 to 53 units and its top step from 13 to 16, bench ``model`` failed at code 16, because its two-point fit of the Gm law still counted the old units and gave a negative resistance. The first CI run then gave no value for the logic rows, because the logic bench's behavioural DAC and its check of the model's units_ref still held 143.
 The unit counts stand in croleap_meas/model.py, model/croleap.va and benches/logic/trim_analog.sv besides cells/trim_dac.spice, and all three now count 53 units and steps of 4, 6, 9 and 16, with 133 units at code 16.
 The test of dac_units and the logic bench's check of units_ref catch a copy that is left behind, but not the DAC netlist itself changing alone.
+
+I/Q node arrays taken over from croleap
+---------------------------------------
+
+With croleap's node arrays, the I/Q schematic trimmed to code 11 and a cutoff of 837 kHz, 16% low, and its low range sat at 0.533 of the high range instead of 0.5.
+Each cross cell brings its two 0.8 pF feedforward capacitors (0.4 pF differential) and its input gates onto a node, 2, 4 and 2 of them on N1, NL and N3, and the cross wiring adds its own estimate.
+The main arrays were cut to 30, 90 and 36 units a half and the banks set to 58, 118 and 59, so that each bank again equals its node's whole high-range capacitance.
+The cross cells load a node less when they conduct, so mode 1 sat 2.8% high in the high range. A group of 2, 3 and 2 units a half, connected in mode 1, takes that up (run log, section I/Q variant at typical).
+
+Quadrature tones with a DC level before their start
+---------------------------------------------------
+
+The first whole-circuit I/Q run gave a 150 mV output in mode 0 after the search, and the held-code run disagreed with it by that much, so the bench stopped on a mismatch of draws.
+The cosine on I was a delayed sine with a 90 degree phase, and ngspice holds such a source at its value at the phase, here the tone's peak, until the delay ends, so three tones put 150 mV of DC on I's input from the start.
+I's sine now starts a quarter period early with no phase, so every tone is zero until it starts.
+
+In-band IM3 in the band-pass mode
+---------------------------------
+
+Two in-band tones of 100 mVpp give in-band products of -37.1 to -33.6 dBc in mode 1, against -42.5 dBc, while the same cells give -45.5 dBc in mode 0.
+At the band centre the complex filter looks like the low-pass ladder at DC, where the ladder cells' distortion cancels, but the cross cells carry twice a node's ladder current and nothing cancels theirs.
+The products grow by about 1.8 dB for each dB of tone level, not 3, so the cubic term alone does not describe them.
+This is not mended. The row stands in signoff/pending with its best figure, and the way out (cells with a wider linear range, or node scaling that lowers the cross cells' input swing) changes the unit cell that croleap shares.

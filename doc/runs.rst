@@ -775,9 +775,83 @@ The first put fast, -20 C, sample 7 at 523.6 kHz in the low range, over the ±4%
 The second sat 1% low, and C_rep went back to 60 and 59 units, which moves the trim by about +0.75%.
 Each sample's deviation from its corner's median, averaged over its six runs, was -0.80% to +1.00% in the second, 0.69% sigma; the draws differ from the previous landing's, because the bias string and the replica's switches changed.
 
+I/Q variant at typical
+----------------------
+
+All runs in this section are on the I/Q schematic (croleap_iq, with croleap's replica, C_rep, bias, DAC, comparator and logic), nominal devices unless samples are named, tt, 27 C.
+Bench ``iq_held`` holds a code (`signoff sim signoff/croleap_iq.toml iq_held --corner tt --at code=N`) and takes both channels in mode 0 and the +f and -f drives in mode 1, in both ranges.
+
+Centring the node arrays.
+With croleap's unit counts (main 43, 115 and 49 a half, banks 60, 126 and 60) and no mode group, code 16 gave fc_high 943.6 kHz and fc_low 503.3 kHz, a low-to-high ratio of 0.533, and in mode 1 a centre of 1939.5 kHz and a bandwidth of 1930.3 kHz.
+The banks were scaled to the nodes' larger fixed capacitance (70, 143 and 71 units), which gave fc_low 472.8 kHz (ratio 0.501).
+The first search on the I/Q schematic ended at code 11 (bench ``iq``, nominal), where the same arrays gave fc_high 837.2 kHz, 16% low.
+Each cross cell adds its two 0.8 pF feedforward capacitors (0.4 pF differential) and its input gates to a node, and the wire estimates add 60 to 90 fF a side, so the arrays were cut to 30, 90 and 36 units a half with banks of 58, 118 and 59.
+At code 11, before the group, the mode-1 centre sat 2.8% above twice the mode-0 cutoff in the high range and 1.2% in the low range, as the cross cells' devices load the nodes less when they conduct.
+The difference is a fixed capacitance on each node, half as large a share in the low range, so a group on the main array takes it up in both ranges.
+A group of 2, 3 and 2 units a half on N1, NL and N3, connected in mode 1 only, gave at code 11:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - fc, mode 0 (kHz)
+     - Centre, mode 1 (kHz)
+     - Bandwidth, mode 1 (kHz)
+     - Image rejection (dB)
+   * - high
+     - 1004.0
+     - 2019.5
+     - 2012.5
+     - 36.08
+   * - low
+     - 502.6
+     - 1006.3
+     - 1005.8
+     - 35.97
+
+One search a sample.
+Bench ``iq`` runs one transient with the logic in the loop: supply and references ramp in mode 1, CAL is released 5 us after the ramp, the search runs, MODE falls for 3 us and rises again, and two in-band tones and the image tone follow.
+Its held-code runs then take the responses and .noise in both modes, the low-range tones, the three common-mode loops in both modes and a power-up in mode 0.
+With eight samples in parallel (`signoff sim signoff/croleap_iq.toml iq --corner tt`), before the mode-0 power-up took KLU and the 20 ns step limit, each part took (wall time, least to most):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Time (s)
+   * - whole-circuit transient with the search
+     - 111 to 127
+   * - responses and .noise at the held code
+     - 26 to 30
+   * - low-range tones
+     - 41 to 59
+   * - six loop runs
+     - 6 to 10 each
+   * - power-up in mode 0
+     - 67 to 88
+
+The eight samples took 333 s of wall time together, against the 5.4 minutes (324 s) of the budget; the mode-0 power-up was then moved to KLU and the search's step settings.
+After that, `signoff run signoff/croleap_iq.toml` took 325 s for its rows, with sample runs of 291 to 324 s: the whole-circuit transient 134 to 162 s, the held-code responses 28 to 35 s, the low-range tones 49 to 65 s and the mode-0 power-up 24 to 36 s.
+A 50 ns step limit in place of 20 ns (two samples) took the whole-circuit transient to 110 to 121 s but moved its IM3 by about 4 dB, so the 20 ns limit stays.
+In an earlier set of the same runs the whole-circuit transient took 98 to 199 s, so the figure moves with the machine's load.
+
+Channel match.
+On that set, the I/Q gain difference from DC to fc was -0.23 to +0.33 dB (0.19 dB sigma), and the phase difference -0.81 to +0.77 degrees.
+Per sample, the DC gains of I and Q differed by -0.19 to +0.21 dB (about 0.13 dB sigma) and their cutoffs by -0.58% to +0.94% (about 0.6% sigma), so the gain row is missed mostly through the cells' Gm ratios that set each ladder's DC gain, as well as through the cutoffs.
+A breakdown by device was not run.
+
+In-band IM3 in mode 1.
+The whole-circuit run gave -37.1 to -34.2 dBc at 1.8 and 2.2 MHz, and the product at 2.6 MHz is about 6 dB above the one at 1.4 MHz.
+A held-code tone run at code 11, nominal devices, gave -34.8 dBc with 50 mV peak a tone, -38.9 dBc with 25 mV and -43.8 dBc with 12.5 mV, so the products grow about 1.8 dB for each dB of tone level instead of 3.
+Stopping CLK moved it to -34.6 dBc.
+With step limits of 10, 5 and 2 ns the 50 mV run gave -35.39, -35.42 and -35.43 dBc, and the 12.5 mV run -43.96 dBc at 5 ns, so the bench's 20 ns limit reads IM3 about 0.6 dB high and the amplitude law is the circuit's.
+The same circuit in mode 0 with two 50 mV tones at 300 and 500 kHz on channel I gave -45.5 dBc.
+No change to the design was tried.
+
 Runs not made
 -------------
 
 - At the three locked corners the fixed-seed samples of the landed design were run only in CI.
 - Make target `review-runs` was not rerun after this landing's changes to the DAC and the replica. Of its runs, only ``replica_trip`` was run again, at tt, slow and fast and at both supply ends (section Supply term after the mend).
+- The I/Q variant ran at tt only, on its schematic. Its slow and fast corners, its temperature ends and its crossings were not run.
 - The picture of Gm against code and its table in the datasheet (bench ``gm_code``) and the picture of one search (bench ``trim_record``) were made before this landing's DAC and replica changes and were not made again.

@@ -117,6 +117,71 @@ Of the 8,563 core-seconds of ngspice runs that `make bench-times` lists, the 48 
 By its core-seconds the run would take about 4,300 s on 2 cores, plus the build, within the 7,200 s after which a landing is refused.
 The run log (section Trim run time, extracted core) gives the profile of one search and what each change did.
 
+## I/Q variant
+
+croleap_iq puts two ladders, I and Q, on one bias, one trim DAC, one replica, one comparator and one trim logic, so both channels take the same code.
+Cross cells between the ladders turn the pair into a complex (polyphase) band-pass filter centred on +2 fc, where Q lags I by 90 degrees.
+MODE = 0 gives two matched low-pass channels for zero IF (1.00 MHz or 500 kHz). MODE = 1 gives the band-pass filter, 1 to 3 MHz around an IF of 2 MHz in the high range and 0.5 to 1.5 MHz around 1 MHz in the low range.
+Each node of each ladder takes 2, 4 and 2 unit cells (N1, NL, N3) from the same node of the other ladder, minus into I and plus into Q.
+In mode 0 the cross cells are off through their tail and cascode bias (block cross_bias) with their gates still on the other ladder's nodes, so the nodes keep their load and the cross cells add no noise or current.
+A group of MIM units on each node, connected in mode 1, takes up what the conducting cross cells change in the node's capacitance.
+The replica and C_rep are those of croleap. The variant exists as a schematic (cells/croleap_iq.spice, cells/croleap_iq_core.spice) and is not drawn yet.
+
+```
+ INP_I/INN_I --> ladder I (gin gt1 gl1 gl2 gl3 gl4 gt3; N1_I NL_I N3_I) --> OUTP_I/OUTN_I
+                        ^ minus: 2, 4, 2 cross cells       | plus: 2, 4, 2 cross cells
+                        |                                  v
+ INP_Q/INN_Q --> ladder Q (gin gt1 gl1 gl2 gl3 gl4 gt3; N1_Q NL_Q N3_Q) --> OUTP_Q/OUTN_Q
+
+ MODE -> cross_bias (vbn_x, vbp_x) -> the sixteen cross cells; MODE -> mode groups of the six node arrays
+ RANGE -> the six banks; replica, StrongARM, croleap_trim, trim_dac: one set, vtune to both ladders
+```
+
+| Pin | Kind | Description |
+|---|---|---|
+| INP_I, INN_I, INP_Q, INN_Q | analog in | I and Q from the mixer, common mode VREF ± 10 mV |
+| OUTP_I, OUTN_I, OUTP_Q, OUTN_Q | analog out | common mode VREF, load up to 0.5 pF a side |
+| MODE | digital in | 0: two low-pass channels; 1: complex band-pass centred on +2 fc |
+| VDD, VSS, VREF, IREF, CLK, CAL, RANGE, TRIM[4:0] | | as croleap |
+
+MODE can change at any time and leaves the code alone, since the replica sees neither the cross cells nor the banks; the node common modes settle within 5 us of a change.
+A positive frequency is I leading Q by 90 degrees. A signal with Q leading I falls on the image band, which mode 1 attenuates.
+
+The figures below come from `signoff run signoff/croleap_iq.toml` in the CI run of this landing, on the I/Q schematic with estimated wire loads, at tt (1.80 V, 27 C) on eight fixed-seed mismatch samples.
+Every row runs on bench iq, one search a sample from power-up through the co-simulated logic, followed by held-code runs of both modes on the same mismatch draw.
+The row names are the project's own. The specification's limits are used where they apply; the mode-1 limits come from the plan of the variant.
+
+| Row | Mode | Limit | Result (8 samples) | Status |
+|---|---|---|---|---|
+| fc_high_i, fc_high_q, -3 dB cutoff, high range | 0 | 950 to 1050 kHz | 969.9 to 1027.8 kHz | met |
+| fc_low_i, fc_low_q, -3 dB cutoff, low range | 0 | 475 to 525 kHz | 485.7 to 514.4 kHz | met |
+| dc_gain_iq, both channels and ranges | 0 | -1 to +1 dB | -0.185 to -0.100 dB | met |
+| atten_3fc_iq, at three times the cutoff | 0 | at least 26 dB | 28.43 to 28.65 dB | met |
+| iq_gain_match, I against Q from DC to fc, 3 sigma | 0 | within ±0.3 dB | 0.58 dB (values -0.23 to +0.33 dB) | missed, pending |
+| iq_phase_match, I against Q from DC to fc, 3 sigma | 0 | within ±3 degrees | 1.96 degrees (values -0.81 to +0.77) | met |
+| noise_mode0, 10 kHz to 1 MHz, worse channel | 0 | at most 200 uVrms | 134.6 to 147.3 uVrms | met |
+| idd_mode0, clock running | 0 | at most 2.8 mA | 1.065 to 1.157 mA | met |
+| centre_high, midpoint of the -3 dB edges | 1 | 1900 to 2100 kHz | 1968.2 to 2055.9 kHz | met |
+| centre_low | 1 | 950 to 1050 kHz | 981.0 to 1024.1 kHz | met |
+| bandwidth_high, -3 dB bandwidth | 1 | 1900 to 2100 kHz | 1963.1 to 2059.2 kHz | met |
+| bandwidth_low | 1 | 950 to 1050 kHz | 980.7 to 1029.1 kHz | met |
+| image_rejection, against the larger of direct image and mirror, worse range | 1 | at least 30 dB | 35.67 to 36.27 dB | met |
+| im3_mode1, two +f tones of 100 mVpp in band, worse range | 1 | at most -42.5 dBc | -36.3 to -33.6 dBc | missed, pending |
+| noise_mode1, 1 to 3 MHz, at OUT_I under the +f drive | 1 | at most 283 uVrms | 144.6 to 156.1 uVrms | met |
+| idd_mode1, clock running, tones in band | 1 | at most 2.8 mA | 1.902 to 2.069 mA | met |
+| function_iq, whole circuit from power-up: in-band tones against the image tone | 1 | at least 30 dB | 35.64 to 36.18 dB | met |
+| function_iq_gain, whole circuit: gain of the weaker in-band tone | 1 | -1 to +1 dB | -0.112 to -0.026 dB | met |
+| cmfb_pm_iq_n1, cmfb_pm_iq_nl, cmfb_pm_iq_n3, worse mode | 0, 1 | at least 45 degrees | 76.5 to 81.9 degrees | met |
+| startup_iq, 5 us after the ramp, power-up in either mode | 0, 1 | 0 to 50 mV | 1.47 to 3.93 mV | met |
+| mode_change_iq, after MODE falls and rises | 0, 1 | 0 to 50 mV | 1.13 to 3.11 mV | met |
+
+The searches ended at codes 10 to 13.
+
+The configuration ends SIGNOFF OPEN, because two rows are missed and stand in signoff/pending with their best figures: the I/Q gain match (0.58 dB at 3 sigma against 0.3 dB) and the in-band IM3 of mode 1 (-33.6 dBc against -42.5 dBc).
+Also pending, because they are not built: the variant's slow and fast corners and mismatch there, its drawn core, the cross cells in the Verilog-A model, the phase-lead null in the cell, and HD3 of each channel in mode 0.
+The noise figures are estimates from .noise at the held code.
+The IM3 figure is read with a 20 ns step limit, about 0.6 dB above what 10 ns and less give (run log, section I/Q variant at typical).
+
 ## Pins
 
 | Pin | Kind | Description |
@@ -159,7 +224,9 @@ An input common mode outside VREF ± 10 mV moves the DC gain (about 0.3 dB at ±
 
 `signoff sim signoff/review/crossings.toml corner_term --corner C` gives the cutoff at the replica's continuous trip on the extracted core at a locked corner or a crossing, with the replica's and the filter's effective capacitances, and `signoff sim signoff/review/crossings.toml trim --corner C --samples 8 --at temp=T` runs the trim at a crossing on the fixed-seed samples.
 
-`python3 cells/cap_arrays.py` writes the capacitor arrays (cells/cap_bank_n1.spice, cap_bank_nl.spice, cap_bank_n3.spice and crep_array.spice) from their unit counts.
+`python3 cells/cap_arrays.py` writes the capacitor arrays (cells/cap_bank_n1.spice, cap_bank_nl.spice, cap_bank_n3.spice, crep_array.spice and the I/Q variant's cap_bank_iq_n1.spice, cap_bank_iq_nl.spice and cap_bank_iq_n3.spice) from their unit counts.
+
+`signoff sim signoff/croleap_iq.toml iq --corner tt` runs the I/Q variant's bench on its eight samples, and `signoff sim signoff/croleap_iq.toml iq_held --corner tt --at code=N` takes its responses in both modes and ranges at a held code, as used to centre its node arrays.
 
 ## Tools
 
