@@ -18,13 +18,15 @@ from iq_bench import CHANNELS, MINUS, NODES, PLUS, held_deck, includes, iq_stimu
 from trim import check_same_draw
 
 # WHOLE-CIRCUIT RUN
-# power-up in mode 1, the search, mode 0 for its supply current, then mode 1 with two tones in band and the image tone
+# power-up and the search in mode 0, then mode 1 with two tones in band and the image tone, and mode 0 again
 RAMP = (1e-6, 10e-6)  # start and rise of supply and references
 CAL_DELAY = 5e-6  # CAL released after the ramp ends, where start-up is judged
 SEARCH_PERIODS = 37
 QUIET = 3e-6  # mode 0 after the search
+MODE0_SETTLE = 2.5e-6  # after MODE falls again, where the common mode is judged
 TONE_SETTLE = 6e-6
-TONES = [(0.05, 1.8e6), (0.05, 2.2e6), (0.05, -2.0e6)]  # peak differential amplitude, signed frequency
+# peak differential amplitude, signed frequency; the image tone is small so that it adds little to the in-band products
+TONES = [(0.05, 1.8e6), (0.05, 2.2e6), (0.01, -2.0e6)]
 TONES_LOW = [(0.05, 0.9e6), (0.05, 1.1e6)]
 WINDOW = 5e-6  # one common period of the high-range tones
 WINDOW_LOW = 10e-6
@@ -32,16 +34,18 @@ TONES_DELAY = 1e-6  # of the held-code tone run
 TONE_SETTLE_LOW = 7e-6
 STEP_LIMIT = 20e-9
 RECORD_MARGIN = 50e-9  # past the last window, so its end lies inside the record
+QUIET_GUARD = 0.25e-6
 JUDGED_AFTER = 5e-6  # common-mode error judged this long after the ramp or a mode change
 
 # HELD-CODE RUNS
 SWEEP_LOW_PASS = "dec 40 10k 10meg"
-SWEEP_BAND_PASS = "dec 200 100k 10meg"
+SWEEP_BAND_PASS = "dec 100 100k 10meg"
 RANGES = ("high", "low")
 FC = {"high": 1e6, "low": 0.5e6}
 NOISE_MODE0 = (10e3, 1e6)
 NOISE_MODE1 = (1e6, 3e6)
-LOOPS = {"n1": "Xcm1_i", "nl": "Xcml_i", "n3": "Xcm3_i"}
+LOOPS = {f"{node}_{channel}": f"Xcm{tag}_{channel}" for channel in CHANNELS for node, tag in (("n1", "1"), ("nl", "l"), ("n3", "3"))}
+LOOP_SWEEP = "dec 10 100 1g"
 
 
 def common_mode_nets():
@@ -61,13 +65,15 @@ def whole_circuit(run):
     """Power-up, search, mode changes and tones in one transient with the logic in the loop."""
     cal_release = RAMP[0] + RAMP[1] + CAL_DELAY
     search_end = cal_release + (SEARCH_PERIODS + 3) * CLOCK_PERIOD
-    mode0_start = search_end
-    mode1_start = mode0_start + QUIET
+    mode1_start = search_end + QUIET
     start = mode1_start + TONE_SETTLE
-    stop = start + WINDOW
+    mode0_again = start + WINDOW
+    stop = mode0_again + MODE0_SETTLE
+    # four clock periods of mode 0 that end before I's tones start, a quarter period ahead of Q's
+    quiet = (mode1_start - 4 * CLOCK_PERIOD - QUIET_GUARD, mode1_start - QUIET_GUARD)
     record = run.folder / "whole.txt"
     nets = common_mode_nets()
-    mode = f"pwl(0 1 {mode0_start:.6g} 1 {mode0_start + 1e-9:.6g} 0 {mode1_start:.6g} 0 {mode1_start + 1e-9:.6g} 1)"
+    mode = f"pwl(0 0 {mode1_start:.6g} 0 {mode1_start + 1e-9:.6g} 1 {mode0_again:.6g} 1 {mode0_again + 1e-9:.6g} 0)"
     deck = f"""Croleap I/Q from power-up through the trim to both modes
 {includes(run, logic=True)}
 {iq_stimulus(run.vdd, cal_release=cal_release, drive=quadrature_tones(TONES, delay=mode1_start), ramp=RAMP, mode=mode)}
@@ -79,17 +85,19 @@ save vdd vsupply#branch trim0 trim1 trim2 trim3 trim4 xdut.pre xdut.vtune {' '.j
 option xtrtol=7
 tran 1n {stop + RECORD_MARGIN:.6g} 0 {STEP_LIMIT:g}
 {CODE_FROM_PINS}
-{LOGIC_ALIVE}meas tran current_mode0 avg i(vsupply) from={mode1_start - 4 * CLOCK_PERIOD:.6g} to={mode1_start:.6g}
-meas tran current_mode1 avg i(vsupply) from={start:.6g} to={stop:.6g}
+{LOGIC_ALIVE}meas tran current_mode0 avg i(vsupply) from={quiet[0]:.6g} to={quiet[1]:.6g}
+meas tran current_mode1 avg i(vsupply) from={start:.6g} to={mode0_again:.6g}
 let idd_mode0_ma = -current_mode0 * 1000
 let idd_mode1_ma = -current_mode1 * 1000
 echo "idd_mode0_ma = $&idd_mode0_ma"
 echo "idd_mode1_ma = $&idd_mode1_ma"
 let out_i = v(outp_i) - v(outn_i)
 let out_q = v(outp_q) - v(outn_q)
-meas tran offset_v avg out_i from={mode1_start - 4 * CLOCK_PERIOD:.6g} to={mode1_start:.6g}
-meas tran vtune_v avg v(xdut.vtune) from={mode1_start - 4 * CLOCK_PERIOD:.6g} to={mode1_start:.6g}
-echo "offset_v = $&offset_v"
+meas tran offset_i_v avg out_i from={quiet[0]:.6g} to={quiet[1]:.6g}
+meas tran offset_q_v avg out_q from={quiet[0]:.6g} to={quiet[1]:.6g}
+meas tran vtune_v avg v(xdut.vtune) from={quiet[0]:.6g} to={quiet[1]:.6g}
+echo "offset_i_v = $&offset_i_v"
+echo "offset_q_v = $&offset_q_v"
 echo "vtune_v = $&vtune_v"
 wrdata {record} out_i out_q {' '.join(f"v({net})" for net in nets)}
 .endc
@@ -102,9 +110,9 @@ wrdata {record} out_i out_q {' '.join(f"v({net})" for net in nets)}
     columns = {net: data[:, 3 + index] for index, net in enumerate(nets)}
     figures = {"code": int(round(figure(found, "code")))}
     startup, _ = largest_common_mode_error(time, common_mode_pairs(columns), columns["vref"], cal_release)
-    to_mode0, _ = largest_common_mode_error(time, common_mode_pairs(columns, False), columns["vref"], mode0_start + 2.5e-6)
     to_mode1, _ = largest_common_mode_error(time, common_mode_pairs(columns, False), columns["vref"], mode1_start + JUDGED_AFTER)
-    figures["startup_mode1_cm_error_mv"] = startup * 1e3
+    to_mode0, _ = largest_common_mode_error(time, common_mode_pairs(columns, False), columns["vref"], stop)
+    figures["startup_mode0_cm_error_mv"] = startup * 1e3
     figures["mode_change_cm_error_mv"] = max(to_mode0, to_mode1) * 1e3
     figures["idd_mode0_ma"] = figure(found, "idd_mode0_ma")
     figures["idd_mode1_ma"] = figure(found, "idd_mode1_ma")
@@ -112,9 +120,9 @@ wrdata {record} out_i out_q {' '.join(f"v({net})" for net in nets)}
     # each tone is 0.05 V peak on I and on Q, so the complex input has that amplitude
     in_band = min(tone[TONES[0][1]], tone[TONES[1][1]])
     figures["function_gain_db"] = 20 * np.log10(in_band / TONES[0][0])
-    figures["function_image_db"] = 20 * np.log10(in_band / tone[TONES[2][1]])
+    figures["function_image_db"] = 20 * np.log10((in_band / TONES[0][0]) / (tone[TONES[2][1]] / TONES[2][0]))
     figures["im3_high_dbc"] = im3_dbc(time, out_i, out_q, TONES[0][1], TONES[1][1], start, round(WINDOW * abs(TONES[1][1] - TONES[0][1])))
-    return figures, figure(found, "offset_v"), figure(found, "vtune_v")
+    return figures, (figure(found, "offset_i_v"), figure(found, "offset_q_v")), figure(found, "vtune_v")
 
 
 def q_phase(phase):
@@ -131,9 +139,11 @@ def held_runs(run, code, name):
     files, noise = {}, {}
     steps = [
         "op",
-        "let offset_v = v(outp_i) - v(outn_i)",
+        "let offset_i_v = v(outp_i) - v(outn_i)",
+        "let offset_q_v = v(outp_q) - v(outn_q)",
         "let vtune_v = v(xdut.vtune)",
-        'echo "offset_v = $&offset_v"',
+        'echo "offset_i_v = $&offset_i_v"',
+        'echo "offset_q_v = $&offset_q_v"',
         'echo "vtune_v = $&vtune_v"',
     ]
     for mode in (0, 1):
@@ -169,12 +179,12 @@ def held_runs(run, code, name):
             raise MeasurementError("noise and gain sweeps have different frequencies")
         # under the +f drive |V_I| and |V_Q| are each channel's own gain
         densities[(mode, channel)] = (frequency, input_referred(density[:, 1], np.abs(v_i if channel == "i" else v_q)))
-    return curves, densities, figure(found, "offset_v"), figure(found, "vtune_v")
+    return curves, densities, (figure(found, "offset_i_v"), figure(found, "offset_q_v")), figure(found, "vtune_v")
 
 
 def responses(curves, densities):
     figures = {}
-    gains, images = [], []
+    gains, images, mirrors = [], [], []
     for label in RANGES:
         frequency, v_i, v_q, first_i = curves[(0, label, "plus")]
         # under the +f drive Q's input is -j times I's
@@ -199,10 +209,13 @@ def responses(curves, densities):
         direct, mirrored = direct_image(v_i_minus, v_q_minus), mirror(v_i_minus, v_q_minus)
         figures[f"image_rejection_{label}_db"] = image_rejection_db(frequency, wanted_plus, direct, mirrored, 2 * FC[label])
         images.append(figures[f"image_rejection_{label}_db"])
+        # the mirror alone, which only a mismatch between the channels makes
+        mirrors.append(image_rejection_db(frequency, wanted_plus, mirrored, mirrored, 2 * FC[label]))
     figures["dc_gain_db"], _ = worst_from_zero(gains)
     figures["iq_gain_db"], _ = worst_from_zero([figures["iq_gain_high_db"], figures["iq_gain_low_db"]])
     figures["iq_phase_deg"], _ = worst_from_zero([figures["iq_phase_high_deg"], figures["iq_phase_low_deg"]])
     figures["image_rejection_db"] = min(images)
+    figures["mirror_rejection_db"] = min(mirrors)
     figures["noise_mode0_uvrms"] = max(integrated_rms(*densities[(0, channel)], *NOISE_MODE0) for channel in CHANNELS) * 1e6
     figures["noise_mode1_uvrms"] = integrated_rms(*densities[(1, "i")], *NOISE_MODE1) * 1e6
     return figures
@@ -235,46 +248,71 @@ wrdata {record} out_i out_q
     return im3_dbc(data[:, 0], data[:, 1], data[:, 2], f1, f2, start, round(WINDOW_LOW * abs(f2 - f1)))
 
 
-def loop_margin(run, code, node, mode):
-    """Middlebrook double injection at the output of I's common-mode amplifier on one node."""
-    text, net = broken(cell_text("croleap_iq_core"), LOOPS[node])
-    record = run.folder / f"loop_{node}_mode{mode}.txt"
+def all_loops_broken():
+    """A copy of the core with every node amplifier's output cut, each cut with its own injection sources."""
+    text, nets = cell_text("croleap_iq_core"), {}
+    for name, instance in LOOPS.items():
+        text, nets[name] = broken(text, instance)
+        text = text.replace("vloop ", f"vloop_{name} ").replace("iloop ", f"iloop_{name} ")
+        text = text.replace("{loop_voltage}", f"{{loop_voltage_{name}}}").replace("{loop_current}", f"{{loop_current_{name}}}")
+    return text, nets
+
+
+def loop_margins(run, code, mode):
+    """Middlebrook double injection at the output of each common-mode amplifier in turn, one mode."""
+    text, nets = all_loops_broken()
     path = "xdut.xcore"
-    deck = f"""Croleap I/Q common-mode loop {node}, mode {mode}
-.param loop_voltage=1 loop_current=0
+    steps, files = [], {}
+    for name, net in nets.items():
+        voltage, current = run.folder / f"loop_{name}_mode{mode}_v.txt", run.folder / f"loop_{name}_mode{mode}_i.txt"
+        files[name] = (voltage, current)
+        # the sources' AC levels are altered in place, which spares a new parse of the netlist each time
+        steps += [
+            f"alter @v.{path}.vloop_{name}[acmag] = 1",
+            f"ac {LOOP_SWEEP}",
+            f"let tv = -v({path}.{net}_amplifier) / v({path}.{net})",
+            f"wrdata {voltage} tv",
+            f"alter @v.{path}.vloop_{name}[acmag] = 0",
+            f"alter @i.{path}.iloop_{name}[acmag] = 1",
+            f"ac {LOOP_SWEEP}",
+            f"let iy = -i(v.{path}.vloop_{name})",
+            f"wrdata {current} iy",
+            f"alter @i.{path}.iloop_{name}[acmag] = 0",
+        ]
+    parameters = " ".join(f"loop_voltage_{name}=0 loop_current_{name}=0" for name in nets)
+    deck = f"""Croleap I/Q common-mode loops, mode {mode}
+.param {parameters}
 {includes(run, logic=False, replaced={"croleap_iq_core": text})}
 {held_logic(code)}
 {iq_stimulus(run.vdd, mode=mode)}
 .control
-ac dec 20 10 1g
-let tv = -v({path}.{net}_amplifier) / v({path}.{net})
-alterparam loop_voltage = 0
-alterparam loop_current = 1
-reset
-ac dec 20 10 1g
-let iy = -i(v.{path}.vloop)
-let ti = (1 - iy) / iy
-let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 set wr_singlescale
 set wr_vecnames
-wrdata {record} t
+{chr(10).join(steps)}
 .endc
 .end
 """
-    run.simulate(f"loop_{node}_mode{mode}", deck)
-    data = read_table(record, ["frequency", "t", "t"])
-    margin, _ = phase_margin(data[:, 0], complex_column(data, 1))
-    return margin
+    run.simulate(f"loops_mode{mode}", deck)
+    margins = {}
+    for name, (voltage, current) in files.items():
+        data_v = read_table(voltage, ["frequency", "tv", "tv"])
+        data_i = read_table(current, ["frequency", "iy", "iy"])
+        if not np.allclose(data_v[:, 0], data_i[:, 0], rtol=1e-9):
+            raise MeasurementError("the two injections of a loop were swept over different frequencies")
+        tv, iy = complex_column(data_v, 1), complex_column(data_i, 1)
+        ti = (1 - iy) / iy
+        margins[name], _ = phase_margin(data_v[:, 0], (tv * ti - 1) / (tv + ti + 2))
+    return margins
 
 
-def startup_mode0(run):
-    """Supply and references ramp in mode 0 with CAL held."""
+def startup_mode1(run):
+    """Supply and references ramp in mode 1 with CAL held."""
     judged = RAMP[0] + RAMP[1] + JUDGED_AFTER
-    record = run.folder / "startup_mode0.txt"
+    record = run.folder / "startup_mode1.txt"
     nets = common_mode_nets()
-    deck = f"""Croleap I/Q start-up in mode 0 with CAL held
+    deck = f"""Croleap I/Q start-up in mode 1 with CAL held
 {includes(run, logic=True)}
-{iq_stimulus(run.vdd, cal_release=CAL_HELD, ramp=RAMP, mode=0)}
+{iq_stimulus(run.vdd, cal_release=CAL_HELD, ramp=RAMP, mode=1)}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -286,7 +324,7 @@ wrdata {record} {' '.join(f'v({net})' for net in nets)}
 .endc
 .end
 """
-    run.simulate("startup_mode0", deck)
+    run.simulate("startup_mode1", deck)
     data = read_table(record, ["time"] + [f"v({net})" for net in nets])
     columns = {net: data[:, 1 + index] for index, net in enumerate(nets)}
     error, _ = largest_common_mode_error(data[:, 0], common_mode_pairs(columns), columns["vref"], judged)
@@ -304,18 +342,20 @@ def main():
         curves, densities, _, _ = held_runs(run, code, "held")
         figures = {"code": code, **responses(curves, densities)}
     else:
-        figures, search_offset, search_vtune = whole_circuit(run)
+        figures, search_offsets, search_vtune = whole_circuit(run)
         code = figures["code"]
-        curves, densities, offset, vtune = held_runs(run, code, "trimmed")
-        check_same_draw(search_offset, offset, search_vtune, vtune)
+        curves, densities, offsets, vtune = held_runs(run, code, "trimmed")
+        for channel, search_offset, offset in zip(CHANNELS, search_offsets, offsets):
+            check_same_draw(search_offset, offset, search_vtune, vtune, f"_{channel}")
         figures.update(responses(curves, densities))
         figures["im3_low_dbc"] = low_range_tones(run, code)
         figures["im3_dbc"] = max(figures["im3_high_dbc"], figures["im3_low_dbc"])
-        for node in LOOPS:
-            margins = [loop_margin(run, code, node, mode) for mode in (0, 1)]
-            figures[f"pm_{node}_mode0_deg"], figures[f"pm_{node}_mode1_deg"] = margins
-            figures[f"pm_{node}_deg"] = worst_margin(margins)
-        figures["startup_mode0_cm_error_mv"] = startup_mode0(run)
+        margins = {mode: loop_margins(run, code, mode) for mode in (0, 1)}
+        for node in ("n1", "nl", "n3"):
+            for mode in (0, 1):
+                figures[f"pm_{node}_mode{mode}_deg"] = worst_margin([margins[mode][f"{node}_{channel}"] for channel in CHANNELS])
+            figures[f"pm_{node}_deg"] = worst_margin([figures[f"pm_{node}_mode{mode}_deg"] for mode in (0, 1)])
+        figures["startup_mode1_cm_error_mv"] = startup_mode1(run)
         figures["startup_cm_error_mv"] = max(figures["startup_mode0_cm_error_mv"], figures["startup_mode1_cm_error_mv"])
     figures["code_at_rail"] = int(figures["code"] in (0, 31))
     for name, value in figures.items():

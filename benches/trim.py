@@ -91,12 +91,12 @@ wrdata {low} out first
     return curves, figure(found, "offset_v"), figure(found, "vtune_v")
 
 
-def check_same_draw(search_offset, offset, search_vtune, vtune):
+def check_same_draw(search_offset, offset, search_vtune, vtune, label=""):
     """The held-code run must reproduce the search run's offset and vtune, or the mismatch draws differ."""
     offset_difference = abs(offset - search_offset)
     vtune_difference = abs(vtune - search_vtune)
-    print(f"draw_offset_difference_mv = {offset_difference * 1e3:.4f}")
-    print(f"draw_vtune_difference_mv = {vtune_difference * 1e3:.4f}")
+    print(f"draw{label}_offset_difference_mv = {offset_difference * 1e3:.4f}")
+    print(f"draw{label}_vtune_difference_mv = {vtune_difference * 1e3:.4f}")
     if offset_difference > 3e-4 + 0.03 * abs(offset) or vtune_difference > 1e-3:
         raise SystemExit("the held-code run did not reproduce the search run's state; the mismatch draws differ")
 

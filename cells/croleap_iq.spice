@@ -4,8 +4,8 @@
 * ANALOG
 Xbias iref vref vbn vbp vs_rep vthp vinp vinn vthn vdd vss bias
 Xdac b0 b1 b2 b3 b4 vbp vs_rep vtune vdd vss trim_dac
-Xcross vbn vbp md md_b vbn_x vbp_x vdd vss cross_bias
-Xcore inp_i inn_i outp_i outn_i inp_q inn_q outp_q outn_q lo lo_b md md_b vtune vref vbn vbp vbn_x vbp_x
+Xcross vbp md md_b vbp_x vdd vss cross_bias
+Xcore inp_i inn_i outp_i outn_i inp_q inn_q outp_q outn_q lo lo_b md md_b vtune vref vbn vbp vbp_x
 + vinp vinn vthp vthn pre intg chop repp repn vdd vss croleap_iq_core
 Xcmp repp repn vthp vthn cmp_clk cmp_p cmp_n vbn vbp vdd vss strongarm
 

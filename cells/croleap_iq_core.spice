@@ -1,4 +1,4 @@
-.subckt croleap_iq_core inp_i inn_i outp_i outn_i inp_q inn_q outp_q outn_q lo lo_b mode mode_b vtune vref vbn vbp vbn_x vbp_x
+.subckt croleap_iq_core inp_i inn_i outp_i outn_i inp_q inn_q outp_q outn_q lo lo_b mode mode_b vtune vref vbn vbp vbp_x
 + vinp vinn vthp vthn pre intg chop repp repn vdd vss
 
 * I LADDER
@@ -24,24 +24,24 @@ Xgt3_q outn_q outp_q outp_q outn_q vtune vcm3_q vbn vbp vdd vss gm_pair
 * CROSS CELLS
 * Each node takes w_IF*C_k = 2*g_k*Gm from the same node of the other ladder (g = 1, 2, 1), minus
 * into I and plus into Q, which puts the passband on +2*fc where Q lags I by 90 degrees.
-* They run from vbn_x and vbp_x, so mode 0 turns them off with their gates still on the nodes.
-Xx1a_i n1n_q n1p_q n1p_i n1n_i vtune vcm1_i vbn_x vbp_x vdd vss gm_pair
-Xx1b_i n1n_q n1p_q n1p_i n1n_i vtune vcm1_i vbn_x vbp_x vdd vss gm_pair
-Xxla_i nln_q nlp_q nlp_i nln_i vtune vcml_i vbn_x vbp_x vdd vss gm_pair
-Xxlb_i nln_q nlp_q nlp_i nln_i vtune vcml_i vbn_x vbp_x vdd vss gm_pair
-Xxlc_i nln_q nlp_q nlp_i nln_i vtune vcml_i vbn_x vbp_x vdd vss gm_pair
-Xxld_i nln_q nlp_q nlp_i nln_i vtune vcml_i vbn_x vbp_x vdd vss gm_pair
-Xx3a_i outn_q outp_q outp_i outn_i vtune vcm3_i vbn_x vbp_x vdd vss gm_pair
-Xx3b_i outn_q outp_q outp_i outn_i vtune vcm3_i vbn_x vbp_x vdd vss gm_pair
+* Their cascode bias vbp_x is off in mode 0, which stops them with their gates still on the nodes.
+Xx1a_i n1n_q n1p_q n1p_i n1n_i vtune vcm1_i vbn vbp_x vdd vss gm_pair
+Xx1b_i n1n_q n1p_q n1p_i n1n_i vtune vcm1_i vbn vbp_x vdd vss gm_pair
+Xxla_i nln_q nlp_q nlp_i nln_i vtune vcml_i vbn vbp_x vdd vss gm_pair
+Xxlb_i nln_q nlp_q nlp_i nln_i vtune vcml_i vbn vbp_x vdd vss gm_pair
+Xxlc_i nln_q nlp_q nlp_i nln_i vtune vcml_i vbn vbp_x vdd vss gm_pair
+Xxld_i nln_q nlp_q nlp_i nln_i vtune vcml_i vbn vbp_x vdd vss gm_pair
+Xx3a_i outn_q outp_q outp_i outn_i vtune vcm3_i vbn vbp_x vdd vss gm_pair
+Xx3b_i outn_q outp_q outp_i outn_i vtune vcm3_i vbn vbp_x vdd vss gm_pair
 
-Xx1a_q n1p_i n1n_i n1p_q n1n_q vtune vcm1_q vbn_x vbp_x vdd vss gm_pair
-Xx1b_q n1p_i n1n_i n1p_q n1n_q vtune vcm1_q vbn_x vbp_x vdd vss gm_pair
-Xxla_q nlp_i nln_i nlp_q nln_q vtune vcml_q vbn_x vbp_x vdd vss gm_pair
-Xxlb_q nlp_i nln_i nlp_q nln_q vtune vcml_q vbn_x vbp_x vdd vss gm_pair
-Xxlc_q nlp_i nln_i nlp_q nln_q vtune vcml_q vbn_x vbp_x vdd vss gm_pair
-Xxld_q nlp_i nln_i nlp_q nln_q vtune vcml_q vbn_x vbp_x vdd vss gm_pair
-Xx3a_q outp_i outn_i outp_q outn_q vtune vcm3_q vbn_x vbp_x vdd vss gm_pair
-Xx3b_q outp_i outn_i outp_q outn_q vtune vcm3_q vbn_x vbp_x vdd vss gm_pair
+Xx1a_q n1p_i n1n_i n1p_q n1n_q vtune vcm1_q vbn vbp_x vdd vss gm_pair
+Xx1b_q n1p_i n1n_i n1p_q n1n_q vtune vcm1_q vbn vbp_x vdd vss gm_pair
+Xxla_q nlp_i nln_i nlp_q nln_q vtune vcml_q vbn vbp_x vdd vss gm_pair
+Xxlb_q nlp_i nln_i nlp_q nln_q vtune vcml_q vbn vbp_x vdd vss gm_pair
+Xxlc_q nlp_i nln_i nlp_q nln_q vtune vcml_q vbn vbp_x vdd vss gm_pair
+Xxld_q nlp_i nln_i nlp_q nln_q vtune vcml_q vbn vbp_x vdd vss gm_pair
+Xx3a_q outp_i outn_i outp_q outn_q vtune vcm3_q vbn vbp_x vdd vss gm_pair
+Xx3b_q outp_i outn_i outp_q outn_q vtune vcm3_q vbn vbp_x vdd vss gm_pair
 
 * NODE COMMON-MODE LOOPS
 Xcm1_i n1p_i n1n_i vref vcm1_i vbn vdd vss cmfb_amp
@@ -77,7 +77,6 @@ cw_nln_q nln_q vss 90f
 cw_outp_q outp_q vss 60f
 cw_outn_q outn_q vss 60f
 cw_vtune vtune vss 100f
-cw_vbn_x vbn_x vss 100f
 cw_vbp_x vbp_x vss 100f
 cw_repp repp vss 15f
 cw_repn repn vss 15f

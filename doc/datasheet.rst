@@ -521,4 +521,5 @@ In mode 1 a signal at +f is one in which Q lags I by 90 degrees, and its image a
 Two in-band tones of 100 mVpp give in-band intermodulation of -36.3 to -33.6 dBc, which misses the variant's goal of -42.5 dBc (design failures, section In-band IM3 in the band-pass mode).
 The gain match of I and Q misses its goal of 0.3 dB at 3 sigma (0.58 dB).
 
-MODE can change at any time. The trim does not depend on it, since the replica sees neither the cross cells nor the banks, and the code is kept. The node common modes are within 3.2 mV of VREF 2.5 us after MODE falls and 5 us after it rises (row mode_change_iq). The filter's own settling after a change of MODE was not measured.
+MODE must be held during a search. A change switches the cross cells' cascode bias line against vbp, which the replica, the comparator and the DAC share, and the kick can spoil the comparison under way, so a new CAL pulse is needed after it. A MODE change during a search was not run.
+Once TRIM holds, MODE can change at any time. The trim does not depend on it, since the replica sees neither the cross cells nor the banks, and the code is kept. The node common modes are within 3.2 mV of VREF 2.5 us after MODE falls and 5 us after it rises (row mode_change_iq). The filter's own settling after a change of MODE was not measured.

@@ -321,3 +321,54 @@ PR5 is the CI budget. PR1 to PR4 concern the I/Q variant, which is built on its 
      - medium
      - The budget is counted in core-minutes with eight runs in parallel: at most 2.0 minutes for one croleap trim run and 5.4 minutes for one I/Q search, with about 40 core-minutes for the build, the flow, the layout checks and the faults. The search was profiled and cut where the time went (KLU, fewer device instances in the DAC and the drawn core, trtol 7 with a 50 ns step limit), and the planted fault nl_units moved to a row at a held code that needs no search.
      - CI wall time printed by .ci/run and the run times that `make bench-times` prints after each configuration (run log, section Trim run time, extracted core). In the CI run of this landing .ci/run printed 1,217 s, and a trim run took 127 s on average (161 s at most) with eight in parallel against the 2.0 minutes, 112 s in an earlier run of the same circuits (pending row ci_time). The I/Q search is not built yet.
+
+Review of the I/Q build
+-----------------------
+
+The built I/Q variant (its cells, bench iq, the complex-response measurements, its configuration and the first CI records) was given to one fresh reviewer, who read it and worked cases by arithmetic only, without simulation.
+The signs of the cross cells, the quadrature drive and the definitions of wanted response, direct image and mirror were found right. Seven findings followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - IQ1
+     - Raising MODE connected vbn_x (held at VSS) and vbp_x (held at VDD) to vbn and vbp, which the replica, the comparator and the DAC share. In the CI record the filter nodes' common mode jumped by about 420 mV and the replica outputs by about 490 mV, settling in about 2 us, so a change during a search spoils that comparison, while the README said MODE could change at any time.
+     - medium
+     - vbn is no longer switched (see IQ2), which removes half the kick. MODE must be held during a search, and a new CAL pulse is needed after a change there; the README and the datasheet say so. Separate bias legs for the cross cells, which would remove the kick, are not built.
+     - Row mode_change_iq after the trim. A MODE change during a search was not run.
+   * - IQ2
+     - With tails and cascodes off in mode 0, the cross cells' sources and drains float and reach their leakage level over a time of the order of 0.1 s, so the gate load that the cells put on the other ladder's nodes, and with it the mode-0 cutoff, depends on how long ago MODE fell.
+     - medium
+     - The tails stay on vbn in mode 0 and only the cascode bias is switched off, so the tails hold the pair's sources at VSS and the gate load is the same at every moment. The mode group was centred again.
+     - Bench iq_held at the trimmed code, and the mode-0 and mode-1 rows of this landing's CI run (run log, section I/Q variant at typical).
+   * - IQ3
+     - Referred to OUT_I under the +f drive, uncorrelated noise on the two channels reads at the same level as in mode 0, so the mode-1 limit of 283 uVrms is about 3 dB looser than the density it was set from.
+     - low
+     - None; the row keeps the plan's limit and referral. Its figure (about 156 uVrms) is under the mode-0 limit of 200 uVrms as well, which the README states.
+     - Row noise_mode1.
+   * - IQ4
+     - Image rejection can hardly fail while centre and bandwidth hold, because the direct image stays above 34 dB and only an input gain mismatch of about 6% brings the mirror near 30 dB.
+     - low
+     - The mirror alone is printed as mirror_rejection_db and reported. No limit is set on it, because the plan gives none.
+     - Bench iq, figure mirror_rejection_db.
+   * - IQ5
+     - The high-range IM3 window held the image tone at the same level as the two in-band tones, whose cross-modulation lands on the in-band products, so the row did not measure two tones alone.
+     - low
+     - The image tone is now 20 mVpp, a fifth of the in-band tones, and the function row refers it to its own level.
+     - Rows im3_mode1 and function_iq.
+   * - IQ6
+     - Only channel I's common-mode loops were cut, and only I's offset took part in the check that the search run and the held-code runs drew the same mismatch.
+     - low
+     - All six node amplifiers are cut in turn, in one run a mode, and each loop row takes the worse channel; both offsets take part in the check.
+     - Rows cmfb_pm_iq_n1, cmfb_pm_iq_nl and cmfb_pm_iq_n3; figures draw_i_* and draw_q_* of bench iq.
+   * - IQ7
+     - The README still said that the I/Q variant was not built, and the mode-0 window for offset and supply current overlapped the first 0.14 us of I's tones.
+     - low
+     - README mended; the window now ends 0.25 us before the tones.
+     - Bench iq.

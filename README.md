@@ -144,7 +144,8 @@ The replica and C_rep are those of croleap. The variant exists as a schematic (c
 | MODE | digital in | 0: two low-pass channels; 1: complex band-pass centred on +2 fc |
 | VDD, VSS, VREF, IREF, CLK, CAL, RANGE, TRIM[4:0] | | as croleap |
 
-MODE can change at any time and leaves the code alone, since the replica sees neither the cross cells nor the banks; the node common modes settle within 5 us of a change.
+MODE must be held during a search. A change switches the cross cells' cascode bias against vbp, which the replica, the comparator and the DAC share, so it can spoil the comparison under way, and a new CAL pulse is then needed.
+Once TRIM holds, MODE can change at any time and the code is kept, since the replica sees neither the cross cells nor the banks; the node common modes settle within 5 us of a change.
 A positive frequency is I leading Q by 90 degrees. A signal with Q leading I falls on the image band, which mode 1 attenuates.
 
 The figures below come from `signoff run signoff/croleap_iq.toml` in the CI run of this landing, on the I/Q schematic with estimated wire loads, at tt (1.80 V, 27 C) on eight fixed-seed mismatch samples.
