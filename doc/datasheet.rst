@@ -502,7 +502,7 @@ I/Q variant
 -----------
 
 croleap_iq holds two Croleap ladders on one trim, with sixteen cross cells that make the pair a complex band-pass filter in mode 1 (README, section I/Q variant, for its block diagram and pins).
-It is a schematic, run at tt only, and every figure below comes from `signoff run signoff/croleap_iq.toml` in the CI run of this landing, on eight fixed-seed samples, schematic with estimated wire loads.
+It is a schematic, run at tt only, and every figure below comes from `signoff run signoff/croleap_iq.toml` in the CI run of this landing (commit 93bfba3), on eight fixed-seed samples, schematic with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -512,14 +512,15 @@ It is a schematic, run at tt only, and every figure below comes from `signoff ru
      - Figures after trim, tt
    * - 0 (MODE low)
      - two third-order Butterworth low-pass channels, I and Q, on one code
-     - fc 969.9 to 1027.8 kHz (high range) and 485.7 to 514.4 kHz (low range); I against Q within -0.23 to +0.33 dB and -0.81 to +0.77 degrees from DC to fc; 1.07 to 1.16 mA
+     - fc 970.9 to 1017.2 kHz (high range) and 486.6 to 509.4 kHz (low range); I against Q from DC to fc -0.22 to +0.33 dB and -1.37 to +1.82 degrees at 3 sigma about the mean; 1.06 to 1.16 mA
    * - 1 (MODE high)
      - complex band-pass, passband fc to 3 fc for I leading Q by 90 degrees
-     - centre 1968 to 2056 kHz and bandwidth 1963 to 2059 kHz (high range), 981 to 1024 kHz and 981 to 1029 kHz (low range); image rejection 35.7 to 36.3 dB; 1.90 to 2.07 mA
+     - centre 1955 to 2036 kHz and bandwidth 1952 to 2034 kHz (high range), 974 to 1015 kHz and 974 to 1017 kHz (low range); image rejection 35.8 to 36.2 dB; 1.90 to 2.07 mA
 
 In mode 1 a signal at +f is one in which Q lags I by 90 degrees, and its image at -f, in which Q leads I, is attenuated by the low-pass prototype at twice the IF, 36.1 dB for an exact pair.
-Two in-band tones of 100 mVpp give in-band intermodulation of -36.3 to -33.6 dBc, which misses the variant's goal of -42.5 dBc (design failures, section In-band IM3 in the band-pass mode).
-The gain match of I and Q misses its goal of 0.3 dB at 3 sigma (0.58 dB).
+Two in-band tones of 100 mVpp give in-band intermodulation of -35.3 to -33.2 dBc, which misses the variant's goal of -42.5 dBc (design failures, section In-band IM3 in the band-pass mode).
+The gain match of I and Q misses its goal of 0.3 dB at 3 sigma (0.333 dB).
 
 MODE must be held during a search. A change switches the cross cells' cascode bias line against vbp, which the replica, the comparator and the DAC share, and the kick can spoil the comparison under way, so a new CAL pulse is needed after it. A MODE change during a search was not run.
-Once TRIM holds, MODE can change at any time. The trim does not depend on it, since the replica sees neither the cross cells nor the banks, and the code is kept. The node common modes are within 3.2 mV of VREF 2.5 us after MODE falls and 5 us after it rises (row mode_change_iq). The filter's own settling after a change of MODE was not measured.
+Once TRIM holds, MODE can change at any time. The trim does not depend on it, since the replica sees neither the cross cells nor the banks, and the code is kept. The node common modes are within 16 mV of VREF 5 us after MODE rises and 2.5 us after it falls (row mode_change_iq).
+After MODE falls, the cross cells' cascode gates discharge through their own bias diodes, and until they have, the cells draw current from the nodes. The differential offsets of the outputs were up to 6.7 mV away from their settled values between 0.75 and 2.75 us after a fall (eight samples at tt, an earlier arrangement of bench iq), and how long the transient lasts was not measured.

@@ -300,7 +300,7 @@ PR5 is the CI budget. PR1 to PR4 concern the I/Q variant, which is built on its 
      - Mode 0, tt, 8 samples: each ladder's own mismatch is 0.67% sigma of cutoff, so I and Q on one vtune differ by about 0.95% sigma, 1.35 degrees and 0.12 dB sigma at fc, against 1 degree and 0.1 dB on every sample.
      - high
      - The I/Q target is stated at 3 sigma over the samples (0.3 dB, 3 degrees), which needs a per-ladder cutoff sigma of 0.5% or less, from a mismatch breakdown by device and larger dominant devices.
-     - Rows iq_gain_match and iq_phase_match (statistic 3sigma, 8 samples, tt). The phase row is met (1.96 degrees at 3 sigma); the gain row is missed at 0.58 dB and stands in signoff/pending with the split of its cause (run log, section I/Q variant at typical). The breakdown by device and the larger devices are not done, because a larger degeneration device raises the phase lead of PR2.
+     - Rows iq_gain_match and iq_phase_match (statistic 3sigma, 8 samples, tt). In the CI run of this landing the phase row is met (-1.37 to +1.82 degrees at 3 sigma about the mean) and the gain row is missed at 0.333 dB (0.58 dB on an earlier draw of the samples); it stands in signoff/pending (run log, section I/Q variant at typical). Each ladder's cutoff spreads by about 0.42% sigma in that run. The breakdown by device and the larger devices are not done, because a larger degeneration device raises the phase lead of PR2.
    * - PR2
      - The cells' phase lead, centred out on the low-pass cutoff by C_rep, moves the band-pass centre by about -1.4% and its bandwidth by -2.4%; moving the cross cells' inputs to VREF in mode 0 takes 1.1 to 1.5% of each node with them, so mode 0 trims 1.1 to 1.5% high.
      - high
@@ -320,7 +320,7 @@ PR5 is the CI budget. PR1 to PR4 concern the I/Q variant, which is built on its 
      - 63 croleap searches at a 3-minute unloaded figure already take 24 of the 30 minutes, and a loaded search took 6 to 13 minutes, so the I/Q rows would not fit; the last landing's CI took 6,302 s against a limit of 7,200 s.
      - medium
      - The budget is counted in core-minutes with eight runs in parallel: at most 2.0 minutes for one croleap trim run and 5.4 minutes for one I/Q search, with about 40 core-minutes for the build, the flow, the layout checks and the faults. The search was profiled and cut where the time went (KLU, fewer device instances in the DAC and the drawn core, trtol 7 with a 50 ns step limit), and the planted fault nl_units moved to a row at a held code that needs no search.
-     - CI wall time printed by .ci/run and the run times that `make bench-times` prints after each configuration (run log, section Trim run time, extracted core). In the CI run of this landing .ci/run printed 1,217 s, and a trim run took 127 s on average (161 s at most) with eight in parallel against the 2.0 minutes, 112 s in an earlier run of the same circuits (pending row ci_time). The I/Q search is not built yet.
+     - CI wall time printed by .ci/run and the run times that `make bench-times` prints after each configuration (run log, section Trim run time, extracted core). In the CI run of the previous landing (commit b4d77b8) .ci/run printed 1,217 s, and a trim run took 127 s on average (161 s at most) with eight in parallel against the 2.0 minutes. In the CI run of this landing (commit 93bfba3) .ci/run printed 1,394 s with the I/Q variant in it, and a trim run took 116 s on average (167 s at most; pending row ci_time). The I/Q variant's configuration took 289 s of it; its eight sample runs took 267 to 287 s with eight in parallel, and the search transient in each 101 to 121 s, within the 5.4 minutes (run log, section I/Q variant at typical).
 
 Review of the I/Q build
 -----------------------
@@ -338,15 +338,15 @@ The signs of the cross cells, the quadrature drive and the definitions of wanted
      - Fix
      - Test or run
    * - IQ1
-     - Raising MODE connected vbn_x (held at VSS) and vbp_x (held at VDD) to vbn and vbp, which the replica, the comparator and the DAC share. In the CI record the filter nodes' common mode jumped by about 420 mV and the replica outputs by about 490 mV, settling in about 2 us, so a change during a search spoils that comparison, while the README said MODE could change at any time.
+     - Raising MODE connected vbn_x (held at VSS) and vbp_x (held at VDD) to vbn and vbp, which the replica, the comparator and the DAC share. In the records of the first `signoff run signoff/croleap_iq.toml` the filter nodes' common mode jumped by about 420 mV and the replica outputs by about 490 mV, settling in about 2 us, so a change during a search spoils that comparison, while the README said MODE could change at any time.
      - medium
      - vbn is no longer switched (see IQ2), which removes half the kick. MODE must be held during a search, and a new CAL pulse is needed after a change there; the README and the datasheet say so. Separate bias legs for the cross cells, which would remove the kick, are not built.
      - Row mode_change_iq after the trim. A MODE change during a search was not run.
    * - IQ2
      - With tails and cascodes off in mode 0, the cross cells' sources and drains float and reach their leakage level over a time of the order of 0.1 s, so the gate load that the cells put on the other ladder's nodes, and with it the mode-0 cutoff, depends on how long ago MODE fell.
      - medium
-     - The tails stay on vbn in mode 0 and only the cascode bias is switched off, so the tails hold the pair's sources at VSS and the gate load is the same at every moment. The mode group was centred again.
-     - Bench iq_held at the trimmed code, and the mode-0 and mode-1 rows of this landing's CI run (run log, section I/Q variant at typical).
+     - The tails stay on vbn in mode 0 and only the cascode bias is switched off, so the tails hold the pair's sources at VSS at once. At code 11 the mode-0 cutoff moved by -0.17% (1004.0 to 1002.3 kHz) and mode 1 not at all, so the mode group was kept. The cells' cascode gates now discharge slowly after MODE falls and leave an offset transient of a few mV, which the datasheet states (design failures, section Cross cells that keep their tails after a change of mode).
+     - Bench iq_held at code 11, and the mode-0 and mode-1 rows and row mode_change_iq of this landing's CI run (run log, section I/Q variant at typical).
    * - IQ3
      - Referred to OUT_I under the +f drive, uncorrelated noise on the two channels reads at the same level as in mode 0, so the mode-1 limit of 283 uVrms is about 3 dB looser than the density it was set from.
      - low

@@ -297,7 +297,16 @@ I's sine now starts a quarter period early with no phase, so every tone is zero 
 In-band IM3 in the band-pass mode
 ---------------------------------
 
-Two in-band tones of 100 mVpp give in-band products of -37.1 to -33.6 dBc in mode 1, against -42.5 dBc, while the same cells give -45.5 dBc in mode 0.
+Two in-band tones of 100 mVpp give in-band products of -35.3 to -33.2 dBc in mode 1 (CI run of this landing), against -42.5 dBc, while the same cells give -45.5 dBc in mode 0.
 At the band centre the complex filter looks like the low-pass ladder at DC, where the ladder cells' distortion cancels, but the cross cells carry twice a node's ladder current and nothing cancels theirs.
 The products grow by about 1.8 dB for each dB of tone level, not 3, so the cubic term alone does not describe them.
 This is not mended. The row stands in signoff/pending with its best figure, and the way out (cells with a wider linear range, or node scaling that lowers the cross cells' input swing) changes the unit cell that croleap shares.
+
+Cross cells that keep their tails after a change of mode
+--------------------------------------------------------
+
+The first mode 0 turned the cross cells off by pulling their tail gates to VSS and their cascode bias to VDD. Their sources and drains then floated and drifted by leakage for a time of the order of 0.1 s, and the gate load that they put on the other ladder's nodes drifted with them.
+With the tails left on vbn, the sources are held at VSS at once. But the cells' NMOS cascode gate then discharges only through its own diode stack, and while it does the cascodes pass the tails' current out of the nodes.
+In the whole-circuit run, 0.75 to 2.75 us after MODE fell, the differential offsets of I and Q differed from their settled values by up to 6.7 mV over the eight samples, so the check that the held-code run drew the same mismatch stopped the bench.
+The mode-0 window of the bench now comes before any change of MODE, and MODE falls again only at the end of the run, where the common mode is judged 2.5 us after it (row mode_change_iq, 11 to 16 mV).
+The datasheet states the offset transient after MODE falls. Pulling the cascode gate down in mode 0 would end it, but that needs a pin inside the unit cell, which croleap's drawn core shares, and is not done.

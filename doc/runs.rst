@@ -808,11 +808,13 @@ A group of 2, 3 and 2 units a half on N1, NL and N3, connected in mode 1 only, g
      - 1006.3
      - 1005.8
      - 35.97
+With the cross cells' tails left on in mode 0 (design review, IQ2) the same run gave fc_high 1002.3 kHz and fc_low 502.2 kHz, with mode 1 unchanged, so the group was kept.
 
 One search a sample.
-Bench ``iq`` runs one transient with the logic in the loop: supply and references ramp in mode 1, CAL is released 5 us after the ramp, the search runs, MODE falls for 3 us and rises again, and two in-band tones and the image tone follow.
-Its held-code runs then take the responses and .noise in both modes, the low-range tones, the three common-mode loops in both modes and a power-up in mode 0.
-With eight samples in parallel (`signoff sim signoff/croleap_iq.toml iq --corner tt`), before the mode-0 power-up took KLU and the 20 ns step limit, each part took (wall time, least to most):
+Bench ``iq`` runs one transient with the logic in the loop: supply and references ramp in mode 0, CAL is released 5 us after the ramp, the search runs, mode 0 holds for 3 us (offsets and supply current), MODE rises with two in-band tones of 100 mVpp and an image tone of 20 mVpp, and MODE falls again 11 us later.
+Its held-code runs then take the responses and .noise in both modes, the low-range tones, the six common-mode loops (both channels) in each mode, and a power-up in mode 1.
+The first arrangement ramped in mode 1 and took mode 0 between the search and the tones, with the cross cells off through their tails; after the review of the build (design review, IQ1 to IQ7) the tails stay on, and the mode-0 window moved ahead of any change of MODE (design failures, section Cross cells that keep their tails after a change of mode).
+With eight samples in parallel (`signoff sim signoff/croleap_iq.toml iq --corner tt`), each part of the final arrangement took (wall time, mean and most, on a machine that ran other work too):
 
 .. list-table::
    :header-rows: 1
@@ -820,28 +822,33 @@ With eight samples in parallel (`signoff sim signoff/croleap_iq.toml iq --corner
    * - Part
      - Time (s)
    * - whole-circuit transient with the search
-     - 111 to 127
+     - 147, 167
    * - responses and .noise at the held code
-     - 26 to 30
+     - 33, 38
    * - low-range tones
-     - 41 to 59
-   * - six loop runs
-     - 6 to 10 each
-   * - power-up in mode 0
-     - 67 to 88
+     - 61, 69
+   * - six loops in mode 0, in one run
+     - 35, 40
+   * - six loops in mode 1, in one run
+     - 33, 37
+   * - power-up in mode 1
+     - 31, 39
 
-The eight samples took 333 s of wall time together, against the 5.4 minutes (324 s) of the budget; the mode-0 power-up was then moved to KLU and the search's step settings.
-After that, `signoff run signoff/croleap_iq.toml` took 325 s for its rows, with sample runs of 291 to 324 s: the whole-circuit transient 134 to 162 s, the held-code responses 28 to 35 s, the low-range tones 49 to 65 s and the mode-0 power-up 24 to 36 s.
+The eight samples took 365 s together, over the 5.4 minutes (324 s) of the budget, while the search transient itself stays within it. The loop runs then took their AC levels by `alter` in place of a new parse, which took one sample's two loop runs from 35 and 33 s to 29 and 24 s.
+In the CI run of commit 93bfba3 (`signoff run signoff/croleap_iq.toml` inside .ci/run, 289 s) the sample runs took 267 to 287 s: the search transient 101 to 121 s, the held-code responses 28 to 39 s, the low-range tones 41 to 61 s, the loop runs 26 to 38 s (mode 0) and 24 to 31 s (mode 1), and the power-up in mode 1 22 to 26 s.
+The same parts of the first arrangement took 111 to 162 s for the search transient in three sets of runs, so these figures move with the machine's load by a third.
 A 50 ns step limit in place of 20 ns (two samples) took the whole-circuit transient to 110 to 121 s but moved its IM3 by about 4 dB, so the 20 ns limit stays.
-In an earlier set of the same runs the whole-circuit transient took 98 to 199 s, so the figure moves with the machine's load.
 
 Channel match.
-On that set, the I/Q gain difference from DC to fc was -0.23 to +0.33 dB (0.19 dB sigma), and the phase difference -0.81 to +0.77 degrees.
-Per sample, the DC gains of I and Q differed by -0.19 to +0.21 dB (about 0.13 dB sigma) and their cutoffs by -0.58% to +0.94% (about 0.6% sigma), so the gain row is missed mostly through the cells' Gm ratios that set each ladder's DC gain, as well as through the cutoffs.
+Dropping three devices from cross_bias drew the fixed-seed samples anew, so the two sets below are different draws, on the first and the final cross_bias.
+On the first set the I/Q gain difference from DC to fc was -0.23 to +0.33 dB (0.58 dB at 3 sigma) and the phase difference -0.81 to +0.77 degrees; the DC gains of I and Q differed by about 0.13 dB sigma and their cutoffs by about 0.6% sigma.
+On the set of the final circuit the gain difference was -0.22 to +0.33 dB at 3 sigma about its mean (row iq_gain_match, 0.333 dB) and the phase 1.82 degrees at 3 sigma; the DC gains differed by 0.05 dB sigma and the cutoffs by 0.59% sigma (-0.61% to +1.18%).
+So each ladder's own cutoff spreads by about 0.42% sigma, under the 0.67% that the plan took from croleap, while the DC-gain spread differs between the two draws (0.13 and 0.05 dB sigma), and eight samples a draw are few to tell which is typical.
 A breakdown by device was not run.
 
 In-band IM3 in mode 1.
-The whole-circuit run gave -37.1 to -34.2 dBc at 1.8 and 2.2 MHz, and the product at 2.6 MHz is about 6 dB above the one at 1.4 MHz.
+The whole-circuit run of the first arrangement, with the image tone as large as the in-band tones, gave -37.1 to -34.2 dBc at 1.8 and 2.2 MHz, and the product at 2.6 MHz is about 6 dB above the one at 1.4 MHz.
+With the image tone at a fifth of their level (final circuit, other draws) the high range gave -36.0 to -33.6 dBc and the low range -35.3 to -33.2 dBc.
 A held-code tone run at code 11, nominal devices, gave -34.8 dBc with 50 mV peak a tone, -38.9 dBc with 25 mV and -43.8 dBc with 12.5 mV, so the products grow about 1.8 dB for each dB of tone level instead of 3.
 Stopping CLK moved it to -34.6 dBc.
 With step limits of 10, 5 and 2 ns the 50 mV run gave -35.39, -35.42 and -35.43 dBc, and the 12.5 mV run -43.96 dBc at 5 ns, so the bench's 20 ns limit reads IM3 about 0.6 dB high and the amplitude law is the circuit's.

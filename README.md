@@ -33,7 +33,7 @@ The core (the Gm cells with their common-mode amplifiers, the replica with its c
 
 ## Results
 
-The figures below come from the CI run of this landing (`make test` on a clean clone, `signoff run signoff/croleap.toml`), at the corners tt (1.80 V, 27 C), slow (ss, 1.62 V, -20 C, res and cap high) and fast (ff, 1.98 V, 85 C, res and cap low).
+The figures below come from the CI run of this landing (`make test` on a clean clone of commit 93bfba3, `signoff run signoff/croleap.toml`), at the corners tt (1.80 V, 27 C), slow (ss, 1.62 V, -20 C, res and cap high) and fast (ff, 1.98 V, 85 C, res and cap low).
 The trim rows (fc_high, fc_low, dc_gain, atten_3fc) ran at each corner at -20 C and 85 C on eight fixed-seed mismatch samples, 48 runs in all, and the loop rows at each corner at both temperature ends.
 Figures marked extracted come from the drawn core's extracted netlist (capacitance only), with the comparator, DAC, bias and logic boundary as schematic; figures marked schematic come from the transistor-level schematic, whose drawn cells carry no wire estimates.
 The model rows compare the Verilog-A model (model/croleap.va), with its parameters from block runs at the same corner, against the extracted core. The logic rows come from RTL benches and the routed logic.
@@ -109,12 +109,13 @@ Four planted faults, each a patch in tests/faults/ applied to a copy, were caugh
 
 The datasheet is doc/datasheet.rst. Runs made outside CI, with their commands, are in the run log, the review findings with the run that covers each are in the design review, and the design failures are in their own notes, all under doc/.
 
-Both configurations ended SIGNOFF PASS in that run: croleap.toml with all 30 items of its spec check and its three planted faults, and croleap_core.toml with DRC, LVS, extraction, its row and its fault. Every locked row is met, the stretch goals included.
-signoff/pending, which CI prints, keeps the project's own open items: the random term of the trim against its budget line, the run time of a trim run against its aim, and the I/Q variant, which is not built yet.
-On a clean clone of commit b4d77b8, the last that changed a circuit or bench, with an empty HOME, .ci/run ended with exit 0 and printed a wall time of 1,217 s on 8 cores, within the aim of 1,800 s.
-croleap.toml took 1,171 s with its three planted faults (39 s), and croleap_core.toml 31 s.
-Of the 8,563 core-seconds of ngspice runs that `make bench-times` lists, the 48 trim runs took 127 s each on average (161 s at most) with eight in parallel, a little over the aim of 2 minutes. An earlier run of the same circuits (commit 90d7712, in which the logic rows gave no value because the logic bench still counted the previous DAC) averaged 112 s, so the figure moves with the machine.
-By its core-seconds the run would take about 4,300 s on 2 cores, plus the build, within the 7,200 s after which a landing is refused.
+In the CI run of commit 93bfba3, the last that changed a circuit or bench, croleap.toml ended SIGNOFF PASS with all 30 items of its spec check and its three planted faults, and croleap_core.toml SIGNOFF PASS with DRC, LVS, extraction, its row and its fault. Every locked row is met, the stretch goals included. This landing changed no croleap circuit, and every row of the table above reads as in the previous landing's CI run (commit b4d77b8).
+croleap_iq.toml ended SIGNOFF OPEN, with its two missed rows on the pending list (section I/Q variant).
+signoff/pending, which CI prints, keeps the project's own open items: the random term of the trim against its budget line, the run time of a trim run against its aim, the two missed I/Q rows and the parts of the I/Q variant that are not built.
+On a clean clone of that commit, with an empty HOME, .ci/run ended with exit 0 and printed a wall time of 1,394 s on 8 cores, within the aim of 1,800 s.
+croleap.toml took 1,067 s with its three planted faults, croleap_core.toml 27 s and croleap_iq.toml 289 s.
+Of the 10,017 core-seconds of ngspice runs that `make bench-times` lists (2,217 of them for the I/Q variant), the 48 trim runs took 116 s each on average (167 s at most) with eight in parallel, against the aim of 2 minutes. A run of the commit before (0d57d72, the same croleap circuits) took 1,488 s in all, with trim runs of 121 s on average, so the figures move with the machine.
+By its core-seconds the run would take about 5,000 s on 2 cores, plus the build, within the 7,200 s after which a landing is refused.
 The run log (section Trim run time, extracted core) gives the profile of one search and what each change did.
 
 ## I/Q variant
@@ -123,7 +124,7 @@ croleap_iq puts two ladders, I and Q, on one bias, one trim DAC, one replica, on
 Cross cells between the ladders turn the pair into a complex (polyphase) band-pass filter centred on +2 fc, where Q lags I by 90 degrees.
 MODE = 0 gives two matched low-pass channels for zero IF (1.00 MHz or 500 kHz). MODE = 1 gives the band-pass filter, 1 to 3 MHz around an IF of 2 MHz in the high range and 0.5 to 1.5 MHz around 1 MHz in the low range.
 Each node of each ladder takes 2, 4 and 2 unit cells (N1, NL, N3) from the same node of the other ladder, minus into I and plus into Q.
-In mode 0 the cross cells are off through their tail and cascode bias (block cross_bias) with their gates still on the other ladder's nodes, so the nodes keep their load and the cross cells add no noise or current.
+In mode 0 the cross cells are off through their cascode bias (block cross_bias), with their tails holding their sources at VSS and their gates still on the other ladder's nodes, so the nodes keep their load and the cross cells add no noise or current.
 A group of MIM units on each node, connected in mode 1, takes up what the conducting cross cells change in the node's capacitance.
 The replica and C_rep are those of croleap. The variant exists as a schematic (cells/croleap_iq.spice, cells/croleap_iq_core.spice) and is not drawn yet.
 
@@ -133,7 +134,7 @@ The replica and C_rep are those of croleap. The variant exists as a schematic (c
                         |                                  v
  INP_Q/INN_Q --> ladder Q (gin gt1 gl1 gl2 gl3 gl4 gt3; N1_Q NL_Q N3_Q) --> OUTP_Q/OUTN_Q
 
- MODE -> cross_bias (vbn_x, vbp_x) -> the sixteen cross cells; MODE -> mode groups of the six node arrays
+ MODE -> cross_bias (vbp_x) -> the sixteen cross cells; MODE -> mode groups of the six node arrays
  RANGE -> the six banks; replica, StrongARM, croleap_trim, trim_dac: one set, vtune to both ladders
 ```
 
@@ -144,44 +145,46 @@ The replica and C_rep are those of croleap. The variant exists as a schematic (c
 | MODE | digital in | 0: two low-pass channels; 1: complex band-pass centred on +2 fc |
 | VDD, VSS, VREF, IREF, CLK, CAL, RANGE, TRIM[4:0] | | as croleap |
 
-MODE must be held during a search. A change switches the cross cells' cascode bias against vbp, which the replica, the comparator and the DAC share, so it can spoil the comparison under way, and a new CAL pulse is then needed.
-Once TRIM holds, MODE can change at any time and the code is kept, since the replica sees neither the cross cells nor the banks; the node common modes settle within 5 us of a change.
+MODE must be held during a search. A change switches the cross cells' cascode bias line against vbp, which the replica, the comparator and the DAC share, so it can spoil the comparison under way, and a new CAL pulse is then needed.
+Once TRIM holds, MODE can change at any time and the code is kept, since the replica sees neither the cross cells nor the banks; the node common modes are within 16 mV of VREF 5 us after MODE rises and 2.5 us after it falls.
 A positive frequency is I leading Q by 90 degrees. A signal with Q leading I falls on the image band, which mode 1 attenuates.
 
 The figures below come from `signoff run signoff/croleap_iq.toml` in the CI run of this landing, on the I/Q schematic with estimated wire loads, at tt (1.80 V, 27 C) on eight fixed-seed mismatch samples.
-Every row runs on bench iq, one search a sample from power-up through the co-simulated logic, followed by held-code runs of both modes on the same mismatch draw.
+Every row runs on bench iq: one transient a sample from power-up through the search and the co-simulated logic to both modes, followed by held-code runs of both modes on the same mismatch draw.
 The row names are the project's own. The specification's limits are used where they apply; the mode-1 limits come from the plan of the variant.
 
 | Row | Mode | Limit | Result (8 samples) | Status |
 |---|---|---|---|---|
-| fc_high_i, fc_high_q, -3 dB cutoff, high range | 0 | 950 to 1050 kHz | 969.9 to 1027.8 kHz | met |
-| fc_low_i, fc_low_q, -3 dB cutoff, low range | 0 | 475 to 525 kHz | 485.7 to 514.4 kHz | met |
-| dc_gain_iq, both channels and ranges | 0 | -1 to +1 dB | -0.185 to -0.100 dB | met |
-| atten_3fc_iq, at three times the cutoff | 0 | at least 26 dB | 28.43 to 28.65 dB | met |
-| iq_gain_match, I against Q from DC to fc, 3 sigma | 0 | within ±0.3 dB | 0.58 dB (values -0.23 to +0.33 dB) | missed, pending |
-| iq_phase_match, I against Q from DC to fc, 3 sigma | 0 | within ±3 degrees | 1.96 degrees (values -0.81 to +0.77) | met |
-| noise_mode0, 10 kHz to 1 MHz, worse channel | 0 | at most 200 uVrms | 134.6 to 147.3 uVrms | met |
-| idd_mode0, clock running | 0 | at most 2.8 mA | 1.065 to 1.157 mA | met |
-| centre_high, midpoint of the -3 dB edges | 1 | 1900 to 2100 kHz | 1968.2 to 2055.9 kHz | met |
-| centre_low | 1 | 950 to 1050 kHz | 981.0 to 1024.1 kHz | met |
-| bandwidth_high, -3 dB bandwidth | 1 | 1900 to 2100 kHz | 1963.1 to 2059.2 kHz | met |
-| bandwidth_low | 1 | 950 to 1050 kHz | 980.7 to 1029.1 kHz | met |
-| image_rejection, against the larger of direct image and mirror, worse range | 1 | at least 30 dB | 35.67 to 36.27 dB | met |
-| im3_mode1, two +f tones of 100 mVpp in band, worse range | 1 | at most -42.5 dBc | -36.3 to -33.6 dBc | missed, pending |
-| noise_mode1, 1 to 3 MHz, at OUT_I under the +f drive | 1 | at most 283 uVrms | 144.6 to 156.1 uVrms | met |
-| idd_mode1, clock running, tones in band | 1 | at most 2.8 mA | 1.902 to 2.069 mA | met |
-| function_iq, whole circuit from power-up: in-band tones against the image tone | 1 | at least 30 dB | 35.64 to 36.18 dB | met |
-| function_iq_gain, whole circuit: gain of the weaker in-band tone | 1 | -1 to +1 dB | -0.112 to -0.026 dB | met |
-| cmfb_pm_iq_n1, cmfb_pm_iq_nl, cmfb_pm_iq_n3, worse mode | 0, 1 | at least 45 degrees | 76.5 to 81.9 degrees | met |
-| startup_iq, 5 us after the ramp, power-up in either mode | 0, 1 | 0 to 50 mV | 1.47 to 3.93 mV | met |
-| mode_change_iq, after MODE falls and rises | 0, 1 | 0 to 50 mV | 1.13 to 3.11 mV | met |
+| fc_high_i, fc_high_q, -3 dB cutoff, high range | 0 | 950 to 1050 kHz | 970.9 to 1017.2 kHz | met |
+| fc_low_i, fc_low_q, -3 dB cutoff, low range | 0 | 475 to 525 kHz | 486.6 to 509.4 kHz | met |
+| dc_gain_iq, both channels and ranges | 0 | -1 to +1 dB | -0.198 to -0.061 dB | met |
+| atten_3fc_iq, at three times the cutoff | 0 | at least 26 dB | 28.40 to 28.70 dB | met |
+| iq_gain_match, I against Q from DC to fc, 3 sigma about the mean | 0 | within ±0.3 dB | -0.223 to +0.333 dB | missed, pending |
+| iq_phase_match, I against Q from DC to fc, 3 sigma about the mean | 0 | within ±3 degrees | -1.37 to +1.82 degrees | met |
+| noise_mode0, 10 kHz to 1 MHz, worse channel | 0 | at most 200 uVrms | 138.2 to 150.2 uVrms | met |
+| idd_mode0, clock running | 0 | at most 2.8 mA | 1.064 to 1.157 mA | met |
+| centre_high, midpoint of the -3 dB edges | 1 | 1900 to 2100 kHz | 1954.6 to 2036.0 kHz | met |
+| centre_low | 1 | 950 to 1050 kHz | 974.4 to 1014.7 kHz | met |
+| bandwidth_high, -3 dB bandwidth | 1 | 1900 to 2100 kHz | 1952.3 to 2033.5 kHz | met |
+| bandwidth_low | 1 | 950 to 1050 kHz | 974.3 to 1016.8 kHz | met |
+| image_rejection, against the larger of direct image and mirror, worse range | 1 | at least 30 dB | 35.85 to 36.24 dB | met |
+| im3_mode1, two +f tones of 100 mVpp in band, worse range | 1 | at most -42.5 dBc | -35.3 to -33.2 dBc | missed, pending |
+| noise_mode1, 1 to 3 MHz, at OUT_I under the +f drive | 1 | at most 283 uVrms | 147.7 to 159.2 uVrms | met |
+| idd_mode1, clock running, tones in band | 1 | at most 2.8 mA | 1.901 to 2.068 mA | met |
+| function_iq, whole circuit from power-up: in-band tones against the image tone, each against its own level | 1 | at least 30 dB | 35.68 to 36.12 dB | met |
+| function_iq_gain, whole circuit: gain of the weaker in-band tone | 1 | -1 to +1 dB | -0.176 to -0.038 dB | met |
+| cmfb_pm_iq_n1, cmfb_pm_iq_nl, cmfb_pm_iq_n3, worse channel and mode | 0, 1 | at least 45 degrees | 76.1 to 81.8 degrees | met |
+| startup_iq, 5 us after the ramp, power-up in either mode | 0, 1 | 0 to 50 mV | 2.20 to 3.36 mV | met |
+| mode_change_iq, 5 us after MODE rises and 2.5 us after it falls | 0, 1 | 0 to 50 mV | 11.4 to 15.9 mV | met |
 
-The searches ended at codes 10 to 13.
+The searches ended at codes 9 to 12. The mirror alone, which only a mismatch between the channels makes, lies 47.3 to 57.1 dB below the wanted response at +f_IF (figure mirror_rejection_db, reported only).
+The configuration took 289 s of that CI run, with sample runs of 267 to 287 s on eight cores, of which the search transient took 101 to 121 s, within the budget of 5.4 minutes for one I/Q search.
 
-The configuration ends SIGNOFF OPEN, because two rows are missed and stand in signoff/pending with their best figures: the I/Q gain match (0.58 dB at 3 sigma against 0.3 dB) and the in-band IM3 of mode 1 (-33.6 dBc against -42.5 dBc).
+The configuration ends SIGNOFF OPEN, because two rows are missed and stand in signoff/pending with their best figures: the I/Q gain match (0.333 dB at 3 sigma against 0.3 dB) and the in-band IM3 of mode 1 (-33.2 dBc against -42.5 dBc).
 Also pending, because they are not built: the variant's slow and fast corners and mismatch there, its drawn core, the cross cells in the Verilog-A model, the phase-lead null in the cell, and HD3 of each channel in mode 0.
-The noise figures are estimates from .noise at the held code.
-The IM3 figure is read with a 20 ns step limit, about 0.6 dB above what 10 ns and less give (run log, section I/Q variant at typical).
+The noise figures are estimates from .noise at the held code. Referred to OUT_I under the +f drive, uncorrelated noise of the two channels reads at the density it has in mode 0 (design review, IQ3, by arithmetic), and noise_mode1 is also under the mode-0 limit of 200 uVrms.
+After MODE falls, the outputs carry an offset transient of a few mV while the cross cells' cascode gates discharge (datasheet, section I/Q variant).
+The IM3 figure is read with a 20 ns step limit and is about 0.6 dB worse than what 10 ns and less give (run log, section I/Q variant at typical).
 
 ## Pins
 
