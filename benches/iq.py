@@ -129,7 +129,7 @@ def q_phase(phase):
     return f"alter @vinp_q0[acphase] = {phase}\nalter @vinn_q0[acphase] = {phase + 180}"
 
 
-def output_pair(path, nodes=True):
+def output_pair(path):
     lines = ["let out_i = v(outp_i) - v(outn_i)", "let out_q = v(outp_q) - v(outn_q)", "let first_i = v(xdut.xcore.n1p_i) - v(xdut.xcore.n1n_i)"]
     return lines + [f"wrdata {path} out_i out_q first_i"]
 
