@@ -41,7 +41,7 @@ XMtpn bank_n lo vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.
 
 MODE_SWITCHES = """
 * MODE GROUP SWITCHES
-* minimum-size gates; the group is a few units, so their resistance adds no phase worth counting
+* small gates: about 0.5 kOhm against a group of at most 0.3 pF, a pole near 1 GHz, on about 2% of the node
 XMgnp p {on} group_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMgpp p {off} group_p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMgnn n {on} group_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
