@@ -176,7 +176,7 @@ The run's spec/values.csv labels every figure schematic, because a configuration
      - -50.45
      - -50.10
      - extracted
-     - CI of this landing, met, stretch (-46 dBc) met too
+     - CI of this landing, met, stretch met at the locked corners, fails at ff, 1.98 V, -20 C
    * - noise
      - input-referred, 10 kHz to 1 MHz, high range, estimate from .noise at the held code
      - at most 200 uVrms
@@ -184,7 +184,7 @@ The run's spec/values.csv labels every figure schematic, because a configuration
      - 124.8
      - 139.9
      - extracted
-     - CI of this landing, met, stretch (140 uVrms) met too
+     - CI of this landing, met, stretch met at the locked corners, fails at ff, 1.98 V, -20 C
    * - idd
      - supply current after trim, CLK running, from a transient
      - at most 1.4 mA
@@ -314,7 +314,8 @@ The run's spec/values.csv labels every figure schematic, because a configuration
      - routed logic
      - CI of this landing, met (setup 9.803 and hold 0.397 ns at slow)
 
-Every locked row is met in the CI run of this landing, the stretch goals included (noise_stretch by 0.1 uVrms at fast).
+Every locked row is met in the CI run of this landing. The stretch goals are met at the three locked corners (noise_stretch by 0.1 uVrms at fast) and fail at ff, 1.98 V, -20 C, where the trim ends at its lowest codes.
+HD3 and noise worsen as the trim code falls, so both are worst at fast and cold, where the search ends lowest.
 
 All 48 trim runs lie within ±4% in both ranges, fc_high from 974.3 to 1018.1 kHz and fc_low from 488.3 to 509.2 kHz on the extracted core.
 The medians of the corners run from 994.3 kHz (tt, -20 C) to 1007.5 kHz (fast, 85 C), and the searches end at codes 3 to 28, so every search keeps at least two codes to each rail.

@@ -372,3 +372,23 @@ The signs of the cross cells, the quadrature drive and the definitions of wanted
      - low
      - README mended; the window now ends 0.25 us before the tones.
      - Bench iq.
+
+Finding on the stretch goals
+----------------------------
+
+One finding came after the I/Q build, from runs at ff, 1.98 V, -20 C outside the project's benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - SG1
+     - The documents called both stretch goals met, but the trim ends lowest, and HD3 and noise worst, at ff, 1.98 V, -20 C.
+     - low
+     - Documents say where the goals fail.
+     - None; benches hd3 and noise do not run there.

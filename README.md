@@ -47,9 +47,9 @@ The range gives the least and greatest value over the runs of the row.
 | dc_gain, DC differential gain | -1 to +1 dB | -0.245 to +0.009 dB | fast, -20 C, sample 6 | met (extracted) |
 | atten_3fc, attenuation at 3 fc | at least 26 dB | 28.48 to 28.88 dB | slow, -20 C, sample 6 | met (extracted) |
 | hd3, 200 mVpp at 100 kHz, worse range | at most -40 dBc | -53.97 to -50.10 dBc | fast | met (extracted) |
-| hd3_stretch | at most -46 dBc | -50.10 dBc | fast | met (extracted, gates nothing) |
+| hd3_stretch | at most -46 dBc | -50.10 dBc | fast | met at tt, slow and fast (extracted); fails at ff, 1.98 V, -20 C (gates nothing) |
 | noise, input-referred, 10 kHz to 1 MHz | at most 200 uVrms | 110.4 to 139.9 uVrms | fast | met (extracted, estimate from .noise) |
-| noise_stretch | at most 140 uVrms | 139.9 uVrms | fast | met (extracted, stretch, gates nothing) |
+| noise_stretch | at most 140 uVrms | 139.9 uVrms | fast | met at tt, slow and fast (extracted); fails at ff, 1.98 V, -20 C (gates nothing) |
 | idd, supply current at tt | at most 1.4 mA | 0.670 mA | tt | met (schematic, from a transient) |
 | function_tt, gain at 1 MHz against 100 kHz | -3.73 to -2.42 dB | -3.026 dB | tt | met (schematic) |
 | function, the same at every corner | -3.73 to -2.42 dB | -3.169 to -3.026 dB | fast | met (schematic) |
@@ -109,7 +109,7 @@ Four planted faults, each a patch in tests/faults/ applied to a copy, were caugh
 
 The datasheet is doc/datasheet.rst. Runs made outside CI, with their commands, are in the run log, the review findings with the run that covers each are in the design review, and the design failures are in their own notes, all under doc/.
 
-In the CI run of commit 93bfba3, the last that changed a circuit or bench, croleap.toml ended SIGNOFF PASS with all 30 items of its spec check and its three planted faults, and croleap_core.toml SIGNOFF PASS with DRC, LVS, extraction, its row and its fault. Every locked row is met, the stretch goals included. This landing changed no croleap circuit, and every row of the table above reads as in the previous landing's CI run (commit b4d77b8).
+In the CI run of commit 93bfba3, the last that changed a circuit or bench, croleap.toml ended SIGNOFF PASS with all 30 items of its spec check and its three planted faults, and croleap_core.toml SIGNOFF PASS with DRC, LVS, extraction, its row and its fault. Every locked row is met. The stretch goals are met at the three locked corners and fail at ff, 1.98 V, -20 C, where the trim ends at its lowest codes. This landing changed no croleap circuit, and every row of the table above reads as in the previous landing's CI run (commit b4d77b8).
 croleap_iq.toml ended SIGNOFF OPEN, with its two missed rows on the pending list (section I/Q variant).
 signoff/pending, which CI prints, keeps the project's own open items: the random term of the trim against its budget line, the run time of a trim run against its aim, the two missed I/Q rows and the parts of the I/Q variant that are not built.
 On a clean clone of that commit, with an empty HOME, .ci/run ended with exit 0 and printed a wall time of 1,394 s on 8 cores, within the aim of 1,800 s.
