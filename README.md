@@ -111,11 +111,12 @@ The datasheet is doc/datasheet.rst. Runs made outside CI, with their commands, a
 
 In the CI run of commit 93bfba3, the last that changed a circuit or bench, croleap.toml ended SIGNOFF PASS with all 30 items of its spec check and its three planted faults, and croleap_core.toml SIGNOFF PASS with DRC, LVS, extraction, its row and its fault. Every locked row is met. The stretch goals are met at the three locked corners and fail at ff, 1.98 V, -20 C, where the trim ends at its lowest codes. This landing changed no croleap circuit, and every row of the table above reads as in the previous landing's CI run (commit b4d77b8).
 croleap_iq.toml ended SIGNOFF OPEN, with its two missed rows on the pending list (section I/Q variant).
-signoff/pending, which CI prints, keeps the project's own open items: the random term of the trim against its budget line, the run time of a trim run against its aim, the two missed I/Q rows and the parts of the I/Q variant that are not built.
+signoff/pending, which CI prints, keeps the project's own open items: the random term of the trim against its budget line, the run time of CI and of a trim run against their aims, the two missed I/Q rows and the parts of the I/Q variant that are not built.
 On a clean clone of that commit, with an empty HOME, .ci/run ended with exit 0 and printed a wall time of 1,394 s on 8 cores, within the aim of 1,800 s.
 croleap.toml took 1,067 s with its three planted faults, croleap_core.toml 27 s and croleap_iq.toml 289 s.
 Of the 10,017 core-seconds of ngspice runs that `make bench-times` lists (2,217 of them for the I/Q variant), the 48 trim runs took 116 s each on average (167 s at most) with eight in parallel, against the aim of 2 minutes. A run of the commit before (0d57d72, the same croleap circuits) took 1,488 s in all, with trim runs of 121 s on average, so the figures move with the machine.
 By its core-seconds the run would take about 5,000 s on 2 cores, plus the build, within the 7,200 s after which a landing is refused.
+The CI run of commit def0412 (documents only, the same circuits) on a clean clone with an empty HOME ended with exit 0, the same verdicts and the same spec/values.csv figures as the table above, but printed 4,512 s of wall time on this machine's 8 cores, past the aim of 1,800 s: croleap.toml 3,196 s, croleap_core.toml 67 s and croleap_iq.toml 1,214 s. Its ngspice runs took 33,170 core-seconds (9,448 of them for the I/Q variant), with trim runs of 346 s on average (408 s at most), about three times those of the run of 93bfba3, so by core-seconds a 2-core machine of this speed would take about 16,600 s, past the 7,200 s after which a landing is refused (signoff/pending, ci_time).
 The run log (section Trim run time, extracted core) gives the profile of one search and what each change did.
 
 ## I/Q variant
