@@ -314,7 +314,7 @@ The run's spec/values.csv labels every figure schematic, because a configuration
      - routed logic
      - CI of this landing, met (setup 9.803 and hold 0.397 ns at slow)
 
-Every locked row is met in the CI run of this landing. The stretch goals are met at the three locked corners (noise_stretch by 0.1 uVrms at fast) and fail at ff, 1.98 V, -20 C, where the trim ends at its lowest codes.
+Every locked row is met in the CI run of this landing. The stretch goals are met at the three locked corners (noise_stretch by 0.1 uVrms at fast) and fail at ff, 1.98 V, -20 C, where the trim ends at its lowest codes (runs outside the project's benches, whose figures are not given here; design review, section Finding on the stretch goals).
 HD3 and noise worsen as the trim code falls, so both are worst at fast and cold, where the search ends lowest.
 
 All 48 trim runs lie within ±4% in both ranges, fc_high from 974.3 to 1018.1 kHz and fc_low from 488.3 to 509.2 kHz on the extracted core.

@@ -109,7 +109,7 @@ Four planted faults, each a patch in tests/faults/ applied to a copy, were caugh
 
 The datasheet is doc/datasheet.rst. Runs made outside CI, with their commands, are in the run log, the review findings with the run that covers each are in the design review, and the design failures are in their own notes, all under doc/.
 
-In the CI run of commit 93bfba3, the last that changed a circuit or bench, croleap.toml ended SIGNOFF PASS with all 30 items of its spec check and its three planted faults, and croleap_core.toml SIGNOFF PASS with DRC, LVS, extraction, its row and its fault. Every locked row is met. The stretch goals are met at the three locked corners and fail at ff, 1.98 V, -20 C, where the trim ends at its lowest codes. This landing changed no croleap circuit, and every row of the table above reads as in the previous landing's CI run (commit b4d77b8).
+In the CI run of commit 93bfba3, the last that changed a circuit or bench, croleap.toml ended SIGNOFF PASS with all 30 items of its spec check and its three planted faults, and croleap_core.toml SIGNOFF PASS with DRC, LVS, extraction, its row and its fault. Every locked row is met. The stretch goals are met at the three locked corners and fail at ff, 1.98 V, -20 C, where the trim ends at its lowest codes (runs outside the project's benches, whose figures are not given here; design review, section Finding on the stretch goals). This landing changed no croleap circuit, and every row of the table above reads as in the previous landing's CI run (commit b4d77b8).
 croleap_iq.toml ended SIGNOFF OPEN, with its two missed rows on the pending list (section I/Q variant).
 signoff/pending, which CI prints, keeps the project's own open items: the random term of the trim against its budget line, the run time of CI and of a trim run against their aims, the two missed I/Q rows and the parts of the I/Q variant that are not built.
 On a clean clone of that commit, with an empty HOME, .ci/run ended with exit 0 and printed a wall time of 1,394 s on 8 cores, within the aim of 1,800 s.
